@@ -1,0 +1,1 @@
+"""Measurement code of grey-ring: words, codes and figures from simulation output."""

@@ -1,0 +1,176 @@
+"""Codes read from a converter run, the ring's own count, and the transfer figures built from them."""
+
+import dataclasses
+
+import numpy as np
+
+from .waves import BadDump, crossings
+
+# One code is a quarter unit delay: four banks, 62 unit delays a lap.
+CODES_PER_LAP = 248
+# Laps of the divided test clock: test_clk runs at the lap rate over 8.
+TEST_DIVIDE = 8
+
+
+@dataclasses.dataclass
+class Sample:
+    edge: float        # clk rising edge after which the code is read
+    code: int
+    valid: bool
+    ring_count: float  # quarter unit delays that the ring ran between the same bank edges
+    opens: float       # earliest bank edge of the sample's window
+    length: float      # clk period
+
+
+def ring_phase(time, tap, level):
+    """A function giving the ring's phase in laps at any time between its first and last tap edge.
+
+    Both edges of the tap mark half laps, and a quadratic through the three nearest marks follows a
+    ring that is still speeding up or slowing down after start.
+    """
+    marks = np.sort(np.concatenate([crossings(time, tap, level), crossings(time, tap, level, rising=False)]))
+    if len(marks) < 6:
+        raise BadDump("the ring made fewer than three laps")
+    first_rise = crossings(time, tap, level)[0]
+    halves = np.arange(len(marks), dtype=float) / 2
+    halves -= halves[np.searchsorted(marks, first_rise)]
+
+    def phase(moments):
+        moments = np.atleast_1d(np.asarray(moments, dtype=float))
+        if np.any(moments < marks[0]) or np.any(moments > marks[-1]):
+            raise BadDump("a sample lies outside the laps that the ring ran")
+        nearest = np.clip(np.searchsorted(marks, moments) - 1, 0, len(marks) - 3)
+        result = np.zeros_like(moments)
+        for shift in range(3):
+            weight = np.ones_like(moments)
+            for other in range(3):
+                if other != shift:
+                    weight *= (moments - marks[nearest + other]) / (marks[nearest + shift] - marks[nearest + other])
+            result += weight * halves[nearest + shift]
+        return result if result.size > 1 else float(result[0])
+
+    return phase
+
+
+def word(bits, index):
+    """The unsigned value of bit vectors (least significant first) at one time index."""
+    return sum(int(bit[index]) << position for position, bit in enumerate(bits))
+
+
+def samples(time, clk, cks, tap, bits, valid, vdd):
+    """Every sample whose two sampling instants the ring ran through.
+
+    The code read after clk edge n counts the ring between the ck edges that follow clk edges n - 2
+    and n - 1, bank by bank, so the ring's own count uses the same four pairs of edges.
+    """
+    edges = crossings(time, clk, vdd / 2)
+    if len(edges) < 4:
+        raise BadDump(f"only {len(edges)} clk edges")
+    banks = [crossings(time, ck, vdd / 2) for ck in cks]
+    if not banks or any(len(bank) == 0 for bank in banks):
+        raise BadDump("a bank clock never rose")
+    phase = ring_phase(time, tap, vdd / 2)
+    levels = [np.asarray(bit) > vdd / 2 for bit in bits]
+    flag = np.asarray(valid) > vdd / 2
+    period = float(np.median(np.diff(edges)))
+    found = []
+    for number in range(2, len(edges)):
+        if edges[number] + period / 2 > time[-1]:
+            break
+        index = int(np.searchsorted(time, edges[number] + period / 2))
+        windows = [(_next_edge(bank, edges[number - 2], edges[number - 1]),
+                    _next_edge(bank, edges[number - 1], edges[number])) for bank in banks]
+        if any(None in window for window in windows):
+            continue
+        try:
+            laps = sum(float(phase(stop) - phase(start)) for start, stop in windows)
+        except BadDump:
+            continue
+        found.append(Sample(edges[number], word(levels, index), bool(flag[index]),
+                            CODES_PER_LAP / len(banks) * laps,
+                            min(start for start, _ in windows), period))
+    return found
+
+
+def _next_edge(bank, after, before):
+    """The first bank clock edge after one clk edge, if it comes before the next."""
+    later = bank[bank > after]
+    return float(later[0]) if len(later) and later[0] < before else None
+
+
+def settled(time, wave, found, step):
+    """The first sample from which the wave's mean over each window moves by less than step."""
+    means = []
+    for sample in found:
+        span = (time >= sample.opens) & (time <= sample.opens + sample.length)
+        if np.count_nonzero(span) < 2:
+            raise BadDump("a sample window holds fewer than two time points")
+        means.append(float(np.trapezoid(wave[span], time[span]) / np.ptp(time[span])))
+    for first in range(1, len(means)):
+        if all(abs(later - earlier) < step for earlier, later in zip(means[first - 1:], means[first:])):
+            return found[first]
+    raise BadDump("the wave never settled")
+
+
+def counted(found, count, after=0.0):
+    """The last count valid samples read after a time. Fewer than that is an error."""
+    chosen = [sample for sample in found if sample.valid and sample.edge >= after][-count:]
+    if len(chosen) < count:
+        raise BadDump(f"{len(chosen)} valid samples after {after * 1e9:.0f} ns, where {count} are counted")
+    return chosen
+
+
+def mean_code(chosen):
+    return float(np.mean([sample.code for sample in chosen]))
+
+
+def code_error(chosen):
+    """Mean code against the mean of the ring's own count over the same samples."""
+    return abs(mean_code(chosen) - float(np.mean([sample.ring_count for sample in chosen])))
+
+
+def worst_sample_error(chosen):
+    return max(abs(sample.code - sample.ring_count) for sample in chosen)
+
+
+def sensitivity_uv(levels, codes):
+    """Input step per code, from the lowest to the highest level. A falling transfer comes out negative."""
+    low, high = min(levels), max(levels)
+    rise = codes[levels.index(high)] - codes[levels.index(low)]
+    if rise == 0:
+        raise BadDump("the code did not move between the end levels")
+    return (high - low) / rise * 1e6
+
+
+def min_step(levels, codes):
+    """Smallest rise of the mean code between neighbouring levels, in order of level."""
+    if len(levels) < 2:
+        raise BadDump("a step needs two levels")
+    ordered = [code for _, code in sorted(zip(levels, codes))]
+    return min(upper - lower for lower, upper in zip(ordered, ordered[1:]))
+
+
+def predicted_code(test_hz, period):
+    """The code that a tester predicts from the divided lap clock."""
+    return CODES_PER_LAP * TEST_DIVIDE * test_hz * period
+
+
+def testmode_error_pct(pairs, period):
+    """Worst error of the predicted code against the normal-mode code, over (test_hz, code) pairs."""
+    if not pairs:
+        raise BadDump("no test-mode level was run")
+    errors = []
+    for test_hz, code in pairs:
+        if code <= 0:
+            raise BadDump(f"normal-mode code {code} can't be compared")
+        errors.append(abs(predicted_code(test_hz, period) - code) / code * 100)
+    return max(errors)
+
+
+def frequency(time, wave, level, after):
+    """Mean frequency over the whole rising periods after a time."""
+    edges = crossings(time, wave, level)
+    edges = edges[edges >= after]
+    if len(edges) < 3:
+        raise BadDump(f"fewer than three rising edges after {after * 1e9:.0f} ns")
+    return (len(edges) - 1) / (edges[-1] - edges[0])

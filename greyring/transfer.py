@@ -1,0 +1,99 @@
+"""Transfer bench: the convert deck at three input levels and in test mode at two, side by side."""
+
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import codes, convert
+from .waves import BadDump, analysis_seconds
+
+# name, vsense, vforce, test pin, stop time
+CASES = [
+    ("normal_075", 0.75, 0.80, 0, 560),
+    ("normal_080", 0.80, 0.75, 0, 560),
+    ("normal_085", 0.85, 0.80, 0, 560),
+    ("test_075", 0.80, 0.75, 1, 720),
+    ("test_085", 0.80, 0.85, 1, 720),
+]
+WORKERS = 3
+PERIOD = 40e-9
+
+
+def deck(template, root, header, netlist, vsense, vforce, test, stop):
+    """The convert deck with this corner's header and cells, at one level and mode."""
+    lines = template.splitlines()
+    body = "\n".join(lines[1:])
+    body = body.replace('"$ROOT/build/logic.vvp"', '"logic.vvp"').replace("$ROOT", str(root))
+    for name, value in (("vin", vsense), ("vforce", vforce), ("testmode", test)):
+        body, found = re.subn(rf"(?m)^\.param {name} = \S+$", f".param {name} = {value}", body)
+        if found != 1:
+            raise BadDump(f"the convert deck has no single .param {name}")
+    body, found = re.subn(r"(?m)^tran 10p \d+n 0 20p$", f"tran 10p {stop}n 0 20p", body)
+    if found != 1:
+        raise BadDump("the convert deck has no single tran line")
+    return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
+
+
+def simulate(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    link = folder / "logic.vvp"
+    if not link.exists():
+        link.symlink_to(Path("build/logic.vvp").resolve())
+    (folder / "convert.sp").write_text(text)
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "convert.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise BadDump(f"ngspice failed in {folder}")
+    return folder
+
+
+def main():
+    root = Path.cwd()
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    out = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if not Path("build/logic.vvp").exists():
+        raise BadDump("build/logic.vvp is missing: run make logic-build")
+    template = (root / "benches/convert.sp").read_text()
+
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {name: pool.submit(simulate, out / name, deck(template, root, header, netlist, vsense, vforce, test, stop))
+                for name, vsense, vforce, test, stop in CASES}
+        folders = {name: job.result() for name, job in jobs.items()}
+
+    results, cpu = {}, 0.0
+    for name, folder in folders.items():
+        dump, found = convert.load(folder, vdd)
+        quiet, results[name] = convert.figures(dump, found, vdd)
+        cpu += analysis_seconds((folder / "run.log").read_text())
+        if name.startswith("test"):
+            results[name]["test_hz"] = codes.frequency(dump["time"], dump["v(test_clk)"], vdd / 2, after=quiet)
+
+    levels = [0.75, 0.80, 0.85]
+    means = [results[f"normal_{round(level * 100):03d}"]["mean_code"] for level in levels]
+    pairs = [(results["test_075"]["test_hz"], means[0]), (results["test_085"]["test_hz"], means[2])]
+    figures = {
+        "code_error": results["normal_080"]["code_error"],
+        "sensitivity_uv": codes.sensitivity_uv(levels, means),
+        "min_step": codes.min_step(levels, means),
+        "testmode_error_pct": codes.testmode_error_pct(pairs, PERIOD),
+        "code_075": means[0],
+        "code_080": means[1],
+        "code_085": means[2],
+        "test_075_mhz": pairs[0][0] / 1e6,
+        "test_085_mhz": pairs[1][0] / 1e6,
+        "cpu_s": cpu,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BadDump, OSError, KeyError) as error:
+        print(f"transfer: {error}", file=sys.stderr)
+        sys.exit(1)

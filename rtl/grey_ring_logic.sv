@@ -1,0 +1,183 @@
+`timescale 1ns / 1ps
+
+// Conversion logic of the grey-ring ADC. Four banks latch the ring taps and the lap count at the
+// four ck edges, and each bank word is encoded to a position within the lap. On every clk edge we
+// add up how far the ring moved past each bank since the previous edge, in quarter unit delays.
+// The lap count comes from the counter or from its half-lap copy, whichever the position shows
+// was settled when the bank sampled it.
+module grey_ring_logic (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        test,
+    input  logic [3:0]  ck,
+    input  logic [30:0] t,
+    output logic [12:0] code,
+    output logic        valid,
+    output logic        test_clk,
+    output logic        start
+);
+
+    localparam logic [30:0] STOPPED_WORD = 31'h5555_5555;
+    localparam int unsigned MAX_LAPS = 21;
+
+    // Reset synchronizer
+    // Every register, in every clock domain, uses this reset. The ring domain is stopped when it
+    // releases, and the ck edges trail clk by at least 1 ns.
+    logic [1:0] reset_pipe;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_pipe <= '0;
+        else
+            reset_pipe <= {reset_pipe[0], 1'b1};
+    end
+
+    assign reset_n = reset_pipe[1];
+
+    // Ring start
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            start <= 1'b0;
+        else
+            start <= 1'b1;
+    end
+
+    // Lap counter
+    logic [9:0] lap_count;
+    logic [9:0] lap_copy;
+
+    lap_counter laps (
+        .lap_clk (t[0]),
+        .reset_n (reset_n),
+        .count   (lap_count),
+        .copy    (lap_copy)
+    );
+
+    // Test-mode divider
+    logic [1:0] test_pipe;
+    logic [2:0] divider;
+
+    always_ff @(posedge t[0] or negedge reset_n) begin
+        if (!reset_n) begin
+            test_pipe <= '0;
+            divider   <= '0;
+        end else begin
+            test_pipe <= {test_pipe[0], test};
+            divider   <= test_pipe[1] ? divider + 3'd1 : 3'd0;
+        end
+    end
+
+    assign test_clk = divider[2];
+
+    // Banks
+    logic [9:0]         lap_step [4];
+    logic signed [17:0] advance  [4];
+
+    for (genvar k = 0; k < 4; k++) begin : bank
+        logic [30:0] word;
+        logic [9:0]  sampled_count;
+        logic [9:0]  sampled_copy;
+        logic [5:0]  position;
+        logic [9:0]  lap;
+        logic [5:0]  last_position;
+        logic [9:0]  last_lap;
+        logic [16:0] span;
+
+        always_ff @(posedge ck[k] or negedge reset_n) begin
+            if (!reset_n) begin
+                word          <= STOPPED_WORD;
+                sampled_count <= '0;
+                sampled_copy  <= '0;
+            end else begin
+                word          <= t;
+                sampled_count <= lap_count;
+                sampled_copy  <= lap_copy;
+            end
+        end
+
+        ring_encoder encoder (
+            .word     (word),
+            .position (position)
+        );
+
+        // Lap guard
+        // The counter moves at position 0 and the copy at 31, so we read each at least 16 unit
+        // delays away from its own edge. Just after position 0 the copy still holds the count
+        // of the lap before.
+        always_comb begin
+            if (position >= 6'd16 && position <= 6'd46)
+                lap = sampled_count;
+            else if (position >= 6'd47)
+                lap = sampled_copy;
+            else
+                lap = sampled_copy + 10'd1;
+        end
+
+        // Second rank
+        always_ff @(posedge clk or negedge reset_n) begin
+            if (!reset_n) begin
+                last_position <= 6'd30;
+                last_lap      <= '0;
+            end else begin
+                last_position <= position;
+                last_lap      <= lap;
+            end
+        end
+
+        // Laps wrap modulo 1024 here, so a lost clk pulse or a long gap shows up as a large
+        // step that the range check below catches.
+        assign lap_step[k] = lap - last_lap;
+        assign span        = 17'(lap_step[k]) * 17'd62 + 17'(position);
+        assign advance[k]  = $signed({1'b0, span}) - $signed({12'b0, last_position});
+    end
+
+    // Sum and saturation
+    logic signed [19:0] total;
+    logic               in_range;
+    logic [12:0]        code_next;
+
+    always_comb begin
+        total    = '0;
+        in_range = 1'b1;
+        for (int k = 0; k < 4; k++) begin
+            total = total + {{2{advance[k][17]}}, advance[k]};
+            if (lap_step[k] > 10'(MAX_LAPS))
+                in_range = 1'b0;
+        end
+
+        // A negative sum needs the ring to run backwards, so it is clamped and flagged
+        if (total < 0) begin
+            code_next = '0;
+            in_range  = 1'b0;
+        end else if (total > 20'sd8191) begin
+            code_next = 13'd8191;
+        end else begin
+            code_next = total[12:0];
+        end
+    end
+
+    // Fill count
+    // The first two differences after start use a sample taken as the ring launched, so valid
+    // waits for the third.
+    logic [1:0] fill;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            fill <= '0;
+        else if (start && fill != 2'd3)
+            fill <= fill + 2'd1;
+    end
+
+    // Output registers
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            code  <= '0;
+            valid <= 1'b0;
+        end else begin
+            code  <= code_next;
+            valid <= fill[1] && in_range;
+        end
+    end
+
+endmodule

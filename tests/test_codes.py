@@ -1,0 +1,124 @@
+import numpy as np
+import pytest
+
+import synthetic
+from greyring import codes
+from greyring.waves import BadDump
+
+BITS = [f"v(code{bit})" for bit in range(13)]
+
+
+def found_in(dump):
+    return codes.samples(dump["time"], dump["v(clk)"], [dump[f"v(ck{bank})"] for bank in range(4)],
+                         dump["v(t0)"], [dump[name] for name in BITS], dump["v(valid)"], synthetic.VDD)
+
+
+@pytest.fixture(scope="module")
+def chirp():
+    return synthetic.run()
+
+
+def test_ring_count_is_exact_between_bank_edges(chirp):
+    found = [sample for sample in found_in(chirp) if sample.opens > 60e-9]
+    assert len(found) >= 6
+    for sample in found:
+        number = int(round((sample.edge - synthetic.FIRST_CLK) / synthetic.PERIOD))
+        assert sample.ring_count == pytest.approx(synthetic.exact_count(number), abs=0.02)
+
+
+def test_code_is_read_after_its_clk_edge():
+    # A slow ramp keeps the banks a quarter unit apart, so each code is within one of the count.
+    found = [sample for sample in found_in(synthetic.run(ramp=1e12)) if sample.valid]
+    assert len(found) >= 6
+    for sample in found:
+        assert abs(sample.code - sample.ring_count) < 1
+
+
+def test_steady_ring_gives_248_f_ts():
+    dump = synthetic.run(frequency=150e6, ramp=0)
+    chosen = codes.counted(found_in(dump), 4)
+    expected = 248 * 150e6 * 40e-9
+    assert np.mean([sample.ring_count for sample in chosen]) == pytest.approx(expected, abs=0.02)
+    assert codes.mean_code(chosen) == pytest.approx(expected, abs=0.3)
+    assert codes.code_error(chosen) < 0.3
+
+
+def test_code_error_sees_a_lost_bank():
+    dump = synthetic.run(frequency=150e6, ramp=0)
+    found = found_in(dump)
+    for sample in found:
+        sample.code -= 1
+    assert codes.code_error(codes.counted(found, 4)) > 0.7
+
+
+def test_counted_takes_the_last_valid_after_a_time():
+    found = [codes.Sample(edge, code, valid, code, edge - 40e-9, 40e-9)
+             for edge, code, valid in [(1, 10, True), (2, 11, False), (3, 12, True), (4, 13, True), (5, 14, True)]]
+    assert [sample.code for sample in codes.counted(found, 2, after=2.5)] == [13, 14]
+    with pytest.raises(BadDump):
+        codes.counted(found, 4, after=2.5)
+
+
+def test_worst_sample_error_either_order():
+    make = lambda code, count: codes.Sample(0, code, True, count, 0, 40e-9)
+    assert codes.worst_sample_error([make(10, 10.2), make(12, 10.5)]) == pytest.approx(1.5)
+    assert codes.worst_sample_error([make(12, 10.5), make(10, 10.2)]) == pytest.approx(1.5)
+
+
+def test_sensitivity_known_and_signed():
+    assert codes.sensitivity_uv([0.75, 0.80, 0.85], [1000, 1360, 1714]) == pytest.approx(0.1 / 714 * 1e6)
+    assert codes.sensitivity_uv([0.75, 0.80, 0.85], [1714, 1360, 1000]) == pytest.approx(-0.1 / 714 * 1e6)
+    with pytest.raises(BadDump):
+        codes.sensitivity_uv([0.75, 0.85], [1000, 1000])
+
+
+def test_min_step_either_order():
+    assert codes.min_step([0.75, 0.80, 0.85], [1000, 1300, 1700]) == 300
+    assert codes.min_step([0.75, 0.80, 0.85], [1000, 1400, 1700]) == 300
+    assert codes.min_step([0.85, 0.75, 0.80], [1700, 1000, 1400]) == 300
+    assert codes.min_step([0.75, 0.80, 0.85], [1000, 1400, 1350]) == -50
+
+
+def test_predicted_code_from_the_test_clock():
+    assert codes.predicted_code(10e6, 40e-9) == pytest.approx(793.6)
+
+
+def test_testmode_error_worst_of_either_order():
+    good, bad = (10e6, 793.6), (20e6, 1587.2 * 1.02)
+    assert codes.testmode_error_pct([good, bad], 40e-9) == pytest.approx(100 * (1 - 1 / 1.02), rel=1e-6)
+    assert codes.testmode_error_pct([bad, good], 40e-9) == pytest.approx(100 * (1 - 1 / 1.02), rel=1e-6)
+    with pytest.raises(BadDump):
+        codes.testmode_error_pct([], 40e-9)
+    with pytest.raises(BadDump):
+        codes.testmode_error_pct([(10e6, 0)], 40e-9)
+
+
+def test_frequency_of_the_divided_clock(chirp):
+    dump = synthetic.run(frequency=150e6, ramp=0)
+    assert codes.frequency(dump["time"], dump["v(test_clk)"], 0.6, after=60e-9) == pytest.approx(150e6 / 8, rel=1e-3)
+    with pytest.raises(BadDump):
+        codes.frequency(dump["time"], dump["v(test_clk)"], 0.6, after=390e-9)
+
+
+def test_settled_finds_the_first_quiet_window():
+    tau = 30e-9
+    dump = synthetic.run(frequency=150e6, ramp=0, vring=lambda time: 0.8 - 0.05 * np.exp(-np.clip(time - 50e-9, 0, None) / tau))
+    found = [sample for sample in found_in(dump) if sample.opens > 50e-9]
+    quiet = codes.settled(dump["time"], dump["v(vring)"], found, 0.1e-3)
+    # Means of windows opening at a and a + T differ by 0.05 (tau / T) (1 - exp(-T / tau))^2 exp(-a / tau),
+    # and the sample that ends the first quiet pair is returned.
+    period = 40e-9
+    opens = tau * np.log(0.05 * tau / period * (1 - np.exp(-period / tau)) ** 2 / 0.1e-3)
+    assert opens + period <= quiet.opens - 50e-9 < opens + 2 * period
+
+
+def test_settled_fails_on_a_moving_wave():
+    dump = synthetic.run(frequency=150e6, ramp=0, vring=lambda time: 0.8 + 1e4 * time)
+    with pytest.raises(BadDump):
+        codes.settled(dump["time"], dump["v(vring)"], found_in(dump), 0.1e-3)
+
+
+def test_a_ring_that_never_ran_fails():
+    dump = synthetic.run(start=500e-9)
+    with pytest.raises(BadDump):
+        found_in(dump)
