@@ -7,6 +7,7 @@ import numpy as np
 from .waves import BadDump, crossings
 
 # One code is a quarter unit delay: four banks, 62 unit delays a lap.
+UNITS = 62
 CODES_PER_LAP = 248
 # Laps of the divided test clock: test_clk runs at the lap rate over 8.
 TEST_DIVIDE = 8
@@ -17,37 +18,31 @@ class Sample:
     edge: float        # clk rising edge after which the code is read
     code: int
     valid: bool
-    ring_count: float  # quarter unit delays that the ring ran between the same bank edges
+    ring_count: float  # unit delays that the ring ran between each bank's two edges, summed over the banks
     opens: float       # earliest bank edge of the sample's window
     length: float      # clk period
 
 
-def ring_phase(time, tap, level):
-    """A function giving the ring's phase in laps at any time between its first and last tap edge.
+def ring_phase(time, taps, level):
+    """A function giving how many unit delays the ring has run at any time between its first and last
+    tap edge.
 
-    Both edges of the tap mark half laps, and a quadratic through the three nearest marks follows a
-    ring that is still speeding up or slowing down after start.
+    Every edge of every tap is one unit delay, so the count is exact at each edge and linear between
+    edges, which lie a unit delay apart. A supply dip from the edge chain, which moves the ring within a
+    lap, is followed as closely as the banks themselves see it.
     """
-    marks = np.sort(np.concatenate([crossings(time, tap, level), crossings(time, tap, level, rising=False)]))
-    if len(marks) < 6:
-        raise BadDump("the ring made fewer than three laps")
-    first_rise = crossings(time, tap, level)[0]
-    halves = np.arange(len(marks), dtype=float) / 2
-    halves -= halves[np.searchsorted(marks, first_rise)]
+    if len(taps) != UNITS // 2:
+        raise BadDump(f"{len(taps)} taps where the ring has {UNITS // 2}")
+    edges = np.sort(np.concatenate([crossings(time, tap, level, rising) for tap in taps for rising in (True, False)]))
+    if len(edges) < 3 * UNITS:
+        raise BadDump("the ring ran fewer than three laps")
+    units = np.arange(len(edges), dtype=float)
 
     def phase(moments):
-        moments = np.atleast_1d(np.asarray(moments, dtype=float))
-        if np.any(moments < marks[0]) or np.any(moments > marks[-1]):
+        moments = np.asarray(moments, dtype=float)
+        if np.any(moments < edges[0]) or np.any(moments > edges[-1]):
             raise BadDump("a sample lies outside the laps that the ring ran")
-        nearest = np.clip(np.searchsorted(marks, moments) - 1, 0, len(marks) - 3)
-        result = np.zeros_like(moments)
-        for shift in range(3):
-            weight = np.ones_like(moments)
-            for other in range(3):
-                if other != shift:
-                    weight *= (moments - marks[nearest + other]) / (marks[nearest + shift] - marks[nearest + other])
-            result += weight * halves[nearest + shift]
-        return result if result.size > 1 else float(result[0])
+        return np.interp(moments, edges, units)
 
     return phase
 
@@ -57,7 +52,7 @@ def word(bits, index):
     return sum(int(bit[index]) << position for position, bit in enumerate(bits))
 
 
-def samples(time, clk, cks, tap, bits, valid, vdd):
+def samples(time, clk, cks, taps, level, bits, valid, vdd):
     """Every sample whose two sampling instants the ring ran through.
 
     The code read after clk edge n counts the ring between the ck edges that follow clk edges n - 2
@@ -69,7 +64,7 @@ def samples(time, clk, cks, tap, bits, valid, vdd):
     banks = [crossings(time, ck, vdd / 2) for ck in cks]
     if not banks or any(len(bank) == 0 for bank in banks):
         raise BadDump("a bank clock never rose")
-    phase = ring_phase(time, tap, vdd / 2)
+    phase = ring_phase(time, taps, level)
     levels = [np.asarray(bit) > vdd / 2 for bit in bits]
     flag = np.asarray(valid) > vdd / 2
     period = float(np.median(np.diff(edges)))
@@ -83,11 +78,11 @@ def samples(time, clk, cks, tap, bits, valid, vdd):
         if any(None in window for window in windows):
             continue
         try:
-            laps = sum(float(phase(stop) - phase(start)) for start, stop in windows)
+            units = sum(float(phase(stop) - phase(start)) for start, stop in windows)
         except BadDump:
             continue
         found.append(Sample(edges[number], word(levels, index), bool(flag[index]),
-                            CODES_PER_LAP / len(banks) * laps,
+                            units,
                             min(start for start, _ in windows), period))
     return found
 
@@ -98,18 +93,28 @@ def _next_edge(bank, after, before):
     return float(later[0]) if len(later) and later[0] < before else None
 
 
-def settled(time, wave, found, step):
-    """The first sample from which the wave's mean over each window moves by less than step."""
+def settled(time, wave, found, band, tail=3):
+    """The first sample from which the wave's mean over every window stays within band of its final level.
+
+    The final level is the mean of the last tail windows, which must agree within band themselves.
+    Window means rather than the wave itself are compared, because the ring's ripple averages out over a
+    window but beats against it by a few tenths of a mV.
+    """
     means = []
     for sample in found:
         span = (time >= sample.opens) & (time <= sample.opens + sample.length)
         if np.count_nonzero(span) < 2:
             raise BadDump("a sample window holds fewer than two time points")
         means.append(float(np.trapezoid(wave[span], time[span]) / np.ptp(time[span])))
-    for first in range(1, len(means)):
-        if all(abs(later - earlier) < step for earlier, later in zip(means[first - 1:], means[first:])):
-            return found[first]
-    raise BadDump("the wave never settled")
+    if len(means) < tail + 1:
+        raise BadDump(f"{len(means)} windows are too few to judge settling")
+    final = float(np.mean(means[-tail:]))
+    if np.ptp(means[-tail:]) > band:
+        raise BadDump("the wave never settled")
+    first = len(means)
+    while first > 0 and abs(means[first - 1] - final) < band:
+        first -= 1
+    return found[first]
 
 
 def counted(found, count, after=0.0):

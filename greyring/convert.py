@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import codes
 from .waves import BadDump, analysis_seconds, crossings, read
 
@@ -12,20 +14,29 @@ CODE_BITS = 13
 COUNTED = 4
 # Start-up samples held to the ring's own count
 STARTUP = 12
-# A window mean of vring that moves by less than this has settled (about a code at typical)
-SETTLE_STEP = 0.1e-3
+# vring has settled once its window means stay this close to their final level (about two codes at typical)
+SETTLE_BAND = 0.5e-3
 
 
 def load(folder, vdd):
     dump = read(Path(folder) / "convert.dump")
-    names = ["v(clk)", "v(start)", "v(vring)", "v(t0)", "v(valid)"]
+    taps = [f"v(xcore.tap{tap})" for tap in range(codes.UNITS // 2)]
+    names = ["v(clk)", "v(start)", "v(vring)", "v(valid)"] + taps
     names += [f"v(ck{bank})" for bank in range(4)] + [f"v(code{bit})" for bit in range(CODE_BITS)]
     if missing := [name for name in names if name not in dump]:
-        raise BadDump(f"the dump lacks {', '.join(missing)}")
+        raise BadDump(f"the dump lacks {', '.join(missing[:4])}")
+    level = float(np.mean(dump["v(vring)"])) / 2
     found = codes.samples(dump["time"], dump["v(clk)"], [dump[f"v(ck{bank})"] for bank in range(4)],
-                          dump["v(t0)"], [dump[f"v(code{bit})"] for bit in range(CODE_BITS)],
-                          dump["v(valid)"], vdd)
+                          [dump[name] for name in taps], level,
+                          [dump[f"v(code{bit})"] for bit in range(CODE_BITS)], dump["v(valid)"], vdd)
     return dump, found
+
+
+def steady(dump, found, begin, end=float("inf")):
+    """The counted samples read once vring has settled, among those whose windows lie in (begin, end)."""
+    inside = [sample for sample in found if sample.opens > begin and sample.opens + sample.length < end]
+    quiet = codes.settled(dump["time"], dump["v(vring)"], inside, SETTLE_BAND)
+    return quiet, codes.counted(inside, COUNTED, after=quiet.edge)
 
 
 def figures(dump, found, vdd):
@@ -34,10 +45,8 @@ def figures(dump, found, vdd):
     started = crossings(dump["time"], dump["v(start)"], vdd / 2)
     if len(started) != 1:
         raise BadDump(f"start rose {len(started)} times")
-    running = [sample for sample in found if sample.opens > started[0]]
-    quiet = codes.settled(dump["time"], dump["v(vring)"], running, SETTLE_STEP)
-    chosen = codes.counted(running, COUNTED, after=quiet.edge)
-    first = [sample for sample in running if sample.valid][:STARTUP]
+    quiet, chosen = steady(dump, found, started[0])
+    first = [sample for sample in found if sample.opens > started[0] and sample.valid][:STARTUP]
     return quiet.edge, {
         "code_error": codes.code_error(chosen),
         "mean_code": codes.mean_code(chosen),

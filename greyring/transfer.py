@@ -12,9 +12,9 @@ from .waves import BadDump, analysis_seconds
 
 # name, vsense, vforce, test pin, stop time
 CASES = [
-    ("normal_075", 0.75, 0.80, 0, 560),
-    ("normal_080", 0.80, 0.75, 0, 560),
-    ("normal_085", 0.85, 0.80, 0, 560),
+    ("normal_075", 0.75, 0.80, 0, 480),
+    ("normal_080", 0.80, 0.75, 0, 480),
+    ("normal_085", 0.85, 0.80, 0, 480),
     ("test_075", 0.80, 0.75, 1, 720),
     ("test_085", 0.80, 0.85, 1, 720),
 ]
@@ -25,20 +25,28 @@ PERIOD = 40e-9
 def deck(template, root, header, netlist, vsense, vforce, test, stop):
     """The convert deck with this corner's header and cells, at one level and mode."""
     lines = template.splitlines()
-    body = "\n".join(lines[1:])
+    if not lines or lines[-1].strip() != ".end":
+        raise BadDump("the convert deck must end with .end")
+    body = "\n".join(lines[1:-1])
     body = body.replace('"$ROOT/build/logic.vvp"', '"logic.vvp"').replace("$ROOT", str(root))
-    for name, value in (("vin", vsense), ("vforce", vforce), ("testmode", test)):
-        body, found = re.subn(rf"(?m)^\.param {name} = \S+$", f".param {name} = {value}", body)
-        if found != 1:
-            raise BadDump(f"the convert deck has no single .param {name}")
-    body, found = re.subn(r"(?m)^tran 10p \d+n 0 20p$", f"tran 10p {stop}n 0 20p", body)
-    if found != 1:
-        raise BadDump("the convert deck has no single tran line")
-    return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
+    settings = [f".param vin = {vsense}", f".param vforce = {vforce}", f".param testmode = {test}",
+                f".param stop_ns = {stop}"]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", ".options method=gear reltol=1e-4",
+                      body, *settings, ".end", ""])
+
+
+def spiceinit():
+    """ngspice's start-up lines for this kit's compiled device models."""
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    names = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
+    if missing := [name for name in names if not (models / f"{name}.osdi").exists()]:
+        raise BadDump(f"the kit has no compiled model {', '.join(missing)} in {models}")
+    return "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {models / name}.osdi\n" for name in names)
 
 
 def simulate(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
     link = folder / "logic.vvp"
     if not link.exists():
         link.symlink_to(Path("build/logic.vvp").resolve())

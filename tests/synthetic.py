@@ -4,10 +4,11 @@ that an ideal converter reads."""
 import numpy as np
 
 VDD = 1.2
+VRING = 0.8
 STEP = 2e-12
 PERIOD = 40e-9
 FIRST_CLK = 10e-9
-BANK_DELAY = 1.3e-9
+BANK_DELAY = 5.3e-9  # clk high for 4 ns, then the chain and a shifter
 
 
 def ring_laps(time, start, frequency, ramp):
@@ -17,14 +18,18 @@ def ring_laps(time, start, frequency, ramp):
 
 
 def run(frequency=145e6, ramp=2e13, start=50e-9, stop=420e-9, offsets=(0, 0.25, 0.5, 0.75),
-        vring=None):
+        vring=None, laps_of=None, extra=None):
     """{name: wave} as read from a dump, with codes from floor(4 x position) as the banks give."""
     time = np.arange(0, stop, STEP)
-    laps = ring_laps(time, start, frequency, ramp)
-    # steep sine edges, which cross mid-rail exactly at whole and half laps
-    t0 = np.where(time > start, VDD * np.clip(0.5 + 20 * np.sin(2 * np.pi * laps), 0, 1), 0.0)
+    laps_of = laps_of or (lambda moments: ring_laps(moments, start, frequency, ramp))
+    laps = laps_of(time)
+    # Tap k flips half a unit after the ring has run k, k + 31, ... unit delays. Steep sine edges cross
+    # mid-rail exactly at each flip, and the stopped ring holds the even taps high.
+    units = 62 * laps
+    taps = [VRING * np.clip(0.5 - 20 * (-1) ** tap * np.sin(np.pi * (units - tap - 0.5) / 31), 0, 1)
+            for tap in range(31)]
     edges = FIRST_CLK + PERIOD * np.arange(int((stop - FIRST_CLK) / PERIOD) + 1)
-    clk = np.where(((time - FIRST_CLK) % PERIOD < PERIOD - 4e-9) & (time >= FIRST_CLK), VDD, 0.0)
+    clk = np.where(((time - FIRST_CLK) % PERIOD < 4e-9) & (time >= FIRST_CLK), VDD, 0.0)
     unit = 1 / (62 * frequency)
     banks = []
     for offset in offsets:
@@ -38,15 +43,19 @@ def run(frequency=145e6, ramp=2e13, start=50e-9, stop=420e-9, offsets=(0, 0.25, 
         total = 0
         for offset in offsets:
             moments = [edges[number - 2] + BANK_DELAY + offset * unit, edges[number - 1] + BANK_DELAY + offset * unit]
-            reads = [np.floor(62 * ring_laps(np.array(moment), start, frequency, ramp)) for moment in moments]
+            reads = [np.floor(62 * laps_of(np.array(moment))) for moment in moments]
             total += reads[1] - reads[0]
         span = (time >= edges[number]) & (time < edges[number] + PERIOD)
         code[span] = total
         valid[span] = VDD if edges[number - 2] > start + 2e-9 else 0.0
-    dump = {"time": time, "v(clk)": clk, "v(t0)": t0, "v(valid)": valid,
+    dump = {"time": time, "v(clk)": clk, "v(valid)": valid,
             "v(start)": np.where(time >= start, VDD, 0.0),
             "v(vring)": vring(time) if vring else np.full_like(time, 0.8),
             "v(test_clk)": np.where(time > start, np.where((laps / 8) % 1 < 0.5, VDD, 0.0), 0.0)}
+    for tap, wave in enumerate(taps):
+        dump[f"v(xcore.tap{tap})"] = wave
+    for name, wave in (extra or {}).items():
+        dump[name] = wave(time)
     for bank, wave in enumerate(banks):
         dump[f"v(ck{bank})"] = wave
     for bit in range(13):
@@ -71,3 +80,11 @@ def write(dump, path, names=None):
     with open(path, "w") as out:
         out.write(" ".join(names) + "\n")
         np.savetxt(out, table, fmt="%.9e")
+
+
+def samples(dump):
+    """The samples that the measurement code finds in a synthetic dump."""
+    from greyring import codes
+    return codes.samples(dump["time"], dump["v(clk)"], [dump[f"v(ck{bank})"] for bank in range(4)],
+                         [dump[f"v(xcore.tap{tap})"] for tap in range(31)], VRING / 2,
+                         [dump[f"v(code{bit})"] for bit in range(13)], dump["v(valid)"], VDD)

@@ -5,12 +5,10 @@ import synthetic
 from greyring import codes
 from greyring.waves import BadDump
 
-BITS = [f"v(code{bit})" for bit in range(13)]
 
 
 def found_in(dump):
-    return codes.samples(dump["time"], dump["v(clk)"], [dump[f"v(ck{bank})"] for bank in range(4)],
-                         dump["v(t0)"], [dump[name] for name in BITS], dump["v(valid)"], synthetic.VDD)
+    return synthetic.samples(dump)
 
 
 @pytest.fixture(scope="module")
@@ -104,18 +102,17 @@ def test_settled_finds_the_first_quiet_window():
     tau = 30e-9
     dump = synthetic.run(frequency=150e6, ramp=0, vring=lambda time: 0.8 - 0.05 * np.exp(-np.clip(time - 50e-9, 0, None) / tau))
     found = [sample for sample in found_in(dump) if sample.opens > 50e-9]
-    quiet = codes.settled(dump["time"], dump["v(vring)"], found, 0.1e-3)
-    # Means of windows opening at a and a + T differ by 0.05 (tau / T) (1 - exp(-T / tau))^2 exp(-a / tau),
-    # and the sample that ends the first quiet pair is returned.
+    quiet = codes.settled(dump["time"], dump["v(vring)"], found, 0.5e-3)
+    # A window opening at a has a mean 0.05 (tau / T) (1 - exp(-T / tau)) exp(-a / tau) below its final level.
     period = 40e-9
-    opens = tau * np.log(0.05 * tau / period * (1 - np.exp(-period / tau)) ** 2 / 0.1e-3)
-    assert opens + period <= quiet.opens - 50e-9 < opens + 2 * period
+    opens = tau * np.log(0.05 * tau / period * (1 - np.exp(-period / tau)) / 0.5e-3)
+    assert opens <= quiet.opens - 50e-9 < opens + period
 
 
 def test_settled_fails_on_a_moving_wave():
     dump = synthetic.run(frequency=150e6, ramp=0, vring=lambda time: 0.8 + 1e4 * time)
     with pytest.raises(BadDump):
-        codes.settled(dump["time"], dump["v(vring)"], found_in(dump), 0.1e-3)
+        codes.settled(dump["time"], dump["v(vring)"], found_in(dump), 0.5e-3)
 
 
 def test_a_ring_that_never_ran_fails():

@@ -24,8 +24,9 @@ def test_steady_run(tmp_path):
 def test_settling_moves_the_counted_samples(tmp_path):
     settle = lambda time: 0.8 - 0.05 * np.exp(-np.clip(time - 50e-9, 0, None) / 30e-9)
     quiet, results = figures_of(synthetic.run(frequency=150e6, ramp=0, vring=settle, stop=500e-9), tmp_path)
-    assert 200e-9 < results["settle_ns"] * 1e-9 < 240e-9
-    assert quiet > 250e-9
+    # 0.05 (30 / 40) (1 - exp(-40 / 30)) exp(-a / 30 ns) falls under 0.5 mV at a = 120 ns
+    assert 120e-9 <= results["settle_ns"] * 1e-9 < 160e-9
+    assert quiet > 170e-9
 
 
 def test_too_few_samples_after_settling_fails(tmp_path):

@@ -1,0 +1,107 @@
+* grey-ring whole converter with its logic, shared by the convert, transfer and supply decks.
+* A deck includes this file after the core and the logic model, then sets the parameters below.
+
+* Converter runs are counted from the ring's start. The operating point is taken with the ring stopped
+* and a bench sink of about the ring's running current on vring, which lets go as start rises, so the
+* buffer starts near its running state instead of slewing from leakage.
+
+.param vin = 0.80
+.param vin_second = vin
+.param vin_step_ns = 1e4
+.param vforce = 0.80
+.param testmode = 0
+.param vdd_first = vdd
+.param vdd_second = vdd
+.param vdd_step_ns = 1e4
+.param stop_ns = 720
+.csparam stop = {stop_ns * 1e-9}
+
+* supplies and bias
+vdd vdd 0 pwl(0 {vdd_first} {vdd_step_ns * 1e-9} {vdd_first} {vdd_step_ns * 1e-9 + 2e-9} {vdd_second})
+vss vss 0 0
+ibias vdd ibias 10u
+
+* sense and force pads, each behind 10 kOhm
+vsense sense_source 0 pwl(0 {vin} {vin_step_ns * 1e-9} {vin} {vin_step_ns * 1e-9 + 1e-9} {vin_second})
+rsense sense_source vsense 10k
+vforce force_source 0 {vforce}
+rforce force_source vforce 10k
+btest test_source 0 v = {testmode} * v(vdd)
+rtest test_source test 1k
+
+* clk at 25 MHz with 100 ps edges, high for 4 ns of each period, from the logic supply
+* Every ck is clk inverted, so the banks' masters are open while clk is high.
+vclock clock_shape 0 pulse(0 1 10n 100p 100p 3.8n 40n)
+bclock clock_source 0 v = v(clock_shape) * v(vdd)
+rclock clock_source clk 200
+* rst_n falls at 1 ns, so that the logic sees an edge, and rises at 2 ns
+vreset reset_source 0 pwl(0 1.2 1n 1.2 1.1n 0 2n 0 2.1n 1.2)
+
+* analog core
+xcore vsense vforce test ibias clk start t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 ck0 ck1 ck2 ck3 vring vdd vss grey_ring_core
+
+* pins and routing of the t and ck nets
+ct0 t0 0 15f
+ct1 t1 0 15f
+ct2 t2 0 15f
+ct3 t3 0 15f
+ct4 t4 0 15f
+ct5 t5 0 15f
+ct6 t6 0 15f
+ct7 t7 0 15f
+ct8 t8 0 15f
+ct9 t9 0 15f
+ct10 t10 0 15f
+ct11 t11 0 15f
+ct12 t12 0 15f
+ct13 t13 0 15f
+ct14 t14 0 15f
+ct15 t15 0 15f
+ct16 t16 0 15f
+ct17 t17 0 15f
+ct18 t18 0 15f
+ct19 t19 0 15f
+ct20 t20 0 15f
+ct21 t21 0 15f
+ct22 t22 0 15f
+ct23 t23 0 15f
+ct24 t24 0 15f
+ct25 t25 0 15f
+ct26 t26 0 15f
+ct27 t27 0 15f
+ct28 t28 0 15f
+ct29 t29 0 15f
+ct30 t30 0 15f
+cck0 ck0 0 120f
+cck1 ck1 0 120f
+cck2 ck2 0 120f
+cck3 ck3 0 120f
+
+* ring current held by the bench until start
+* It scales with vring, as the ring's own current does, which also lets source stepping find the
+* operating point.
+* Running current of the ring and its shifters' inputs at 0.80 V by corner (slow is cold, fast is hot),
+* as the loop bench printed it (ring_current_ua).
+.param isink_slow = 38u
+.param isink_typ = 65u
+.param isink_fast = 109u
+bsink vring 0 i = (temper < 0 ? {isink_slow} : (temper > 100 ? {isink_fast} : {isink_typ})) * max(v(vring), 0) / 0.8 * 0.5 * (1 - tanh((v(start) - 0.6) / 0.03))
+
+* conversion logic
+* The bridges switch at 0.6 V and drive 1.2 V, the middle of the supply range that the supply deck steps through.
+aadc [clk reset_source test ck3 ck2 ck1 ck0 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0] [dclk drst dtest dck3 dck2 dck1 dck0 dt30 dt29 dt28 dt27 dt26 dt25 dt24 dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16 dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0] to_logic
+alogic [dclk drst dtest dck3 dck2 dck1 dck0 dt30 dt29 dt28 dt27 dt26 dt25 dt24 dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16 dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0] [dcode12 dcode11 dcode10 dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dvalid dtest_clk dstart] logic
+adac [dcode12 dcode11 dcode10 dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dvalid dtest_clk dstart] [code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid test_clk start_drive] from_logic
+rstart start_drive start 1k
+.model to_logic adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1e-12 fall_delay=1e-12)
+.model from_logic dac_bridge(out_undef=0 out_low=0 out_high=1.2 t_rise=50e-12 t_fall=50e-12)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vdd) v(clk) v(vdd) v(vsense) v(start) v(vring) v(xcore.tap0) v(xcore.tap1) v(xcore.tap2) v(xcore.tap3) v(xcore.tap4) v(xcore.tap5) v(xcore.tap6) v(xcore.tap7) v(xcore.tap8) v(xcore.tap9) v(xcore.tap10) v(xcore.tap11) v(xcore.tap12) v(xcore.tap13) v(xcore.tap14) v(xcore.tap15) v(xcore.tap16) v(xcore.tap17) v(xcore.tap18) v(xcore.tap19) v(xcore.tap20) v(xcore.tap21) v(xcore.tap22) v(xcore.tap23) v(xcore.tap24) v(xcore.tap25) v(xcore.tap26) v(xcore.tap27) v(xcore.tap28) v(xcore.tap29) v(xcore.tap30) v(ck0) v(ck1) v(ck2) v(ck3) v(valid) v(test_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
+tran 10p $&stop 0 40p
+rusage totaltime
+wrdata convert.dump v(clk) v(vdd) v(vsense) v(start) v(vring) v(xcore.tap0) v(xcore.tap1) v(xcore.tap2) v(xcore.tap3) v(xcore.tap4) v(xcore.tap5) v(xcore.tap6) v(xcore.tap7) v(xcore.tap8) v(xcore.tap9) v(xcore.tap10) v(xcore.tap11) v(xcore.tap12) v(xcore.tap13) v(xcore.tap14) v(xcore.tap15) v(xcore.tap16) v(xcore.tap17) v(xcore.tap18) v(xcore.tap19) v(xcore.tap20) v(xcore.tap21) v(xcore.tap22) v(xcore.tap23) v(xcore.tap24) v(xcore.tap25) v(xcore.tap26) v(xcore.tap27) v(xcore.tap28) v(xcore.tap29) v(xcore.tap30) v(ck0) v(ck1) v(ck2) v(ck3) v(valid) v(test_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
+.endc

@@ -1,0 +1,136 @@
+grey-ring edge-shift chain and unit delay under mismatch
+
+* supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+* the ring supply is set by the bench at the mid-range input
+vring vring 0 0.80
+
+* start and clk through real source impedances, clk at 25 MHz with 100 ps edges
+vstart start_source 0 pwl(0 0 1n 0 1.1n {vdd})
+rstart start_source start 1k
+vclk clk_source 0 pulse(0 {vdd} 30n 100p 100p 19.9n 40n)
+rclk clk_source clk 200
+
+* ring and its tap shifters, t nets at their bank load
+xring vring start tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 vss ring
+xshift0 tap0 tap1 t0 start vring vdd vss level_shifter
+xshift1 tap1 tap2 t1 start vring vdd vss level_shifter
+xshift2 tap2 tap3 t2 start vring vdd vss level_shifter
+xshift3 tap3 tap4 t3 start vring vdd vss level_shifter
+xshift4 tap4 tap5 t4 start vring vdd vss level_shifter
+xshift5 tap5 tap6 t5 start vring vdd vss level_shifter
+xshift6 tap6 tap7 t6 start vring vdd vss level_shifter
+xshift7 tap7 tap8 t7 start vring vdd vss level_shifter
+xshift8 tap8 tap9 t8 start vring vdd vss level_shifter
+xshift9 tap9 tap10 t9 start vring vdd vss level_shifter
+xshift10 tap10 tap11 t10 start vring vdd vss level_shifter
+xshift11 tap11 tap12 t11 start vring vdd vss level_shifter
+xshift12 tap12 tap13 t12 start vring vdd vss level_shifter
+xshift13 tap13 tap14 t13 start vring vdd vss level_shifter
+xshift14 tap14 tap15 t14 start vring vdd vss level_shifter
+xshift15 tap15 tap16 t15 start vring vdd vss level_shifter
+xshift16 tap16 tap17 t16 start vring vdd vss level_shifter
+xshift17 tap17 tap18 t17 start vring vdd vss level_shifter
+xshift18 tap18 tap19 t18 start vring vdd vss level_shifter
+xshift19 tap19 tap20 t19 start vring vdd vss level_shifter
+xshift20 tap20 tap21 t20 start vring vdd vss level_shifter
+xshift21 tap21 tap22 t21 start vring vdd vss level_shifter
+xshift22 tap22 tap23 t22 start vring vdd vss level_shifter
+xshift23 tap23 tap24 t23 start vring vdd vss level_shifter
+xshift24 tap24 tap25 t24 start vring vdd vss level_shifter
+xshift25 tap25 tap26 t25 start vring vdd vss level_shifter
+xshift26 tap26 tap27 t26 start vring vdd vss level_shifter
+xshift27 tap27 tap28 t27 start vring vdd vss level_shifter
+xshift28 tap28 tap29 t28 start vring vdd vss level_shifter
+xshift29 tap29 tap30 t29 start vring vdd vss level_shifter
+xshift30 tap30 tap0 t30 start vring vdd vss level_shifter
+ct0 t0 0 15f
+ct1 t1 0 15f
+ct2 t2 0 15f
+ct3 t3 0 15f
+ct4 t4 0 15f
+ct5 t5 0 15f
+ct6 t6 0 15f
+ct7 t7 0 15f
+ct8 t8 0 15f
+ct9 t9 0 15f
+ct10 t10 0 15f
+ct11 t11 0 15f
+ct12 t12 0 15f
+ct13 t13 0 15f
+ct14 t14 0 15f
+ct15 t15 0 15f
+ct16 t16 0 15f
+ct17 t17 0 15f
+ct18 t18 0 15f
+ct19 t19 0 15f
+ct20 t20 0 15f
+ct21 t21 0 15f
+ct22 t22 0 15f
+ct23 t23 0 15f
+ct24 t24 0 15f
+ct25 t25 0 15f
+ct26 t26 0 15f
+ct27 t27 0 15f
+ct28 t28 0 15f
+ct29 t29 0 15f
+ct30 t30 0 15f
+
+* edge-shift chain and ck shifters, ck nets at a bank's 31 clock pins
+xchain clk vring a0 a1 a2 a3 b0 b1 b2 b3 vss edge_chain
+xck0 a0 b0 ck0 start vring vdd vss level_shifter fingers=4 drive=2
+xck1 a1 b1 ck1 start vring vdd vss level_shifter fingers=4 drive=2
+xck2 a2 b2 ck2 start vring vdd vss level_shifter fingers=4 drive=2
+xck3 a3 b3 ck3 start vring vdd vss level_shifter fingers=4 drive=2
+cck0 ck0 0 120f
+cck1 ck1 0 120f
+cck2 ck2 0 120f
+cck3 ck3 0 120f
+
+.control
+set num_threads=1
+save vdd tap0 tap15 tap16 ck0 ck1 ck2 ck3
+tran 10p 80n 0 20p
+
+* unit delay from three laps of the running ring, before the sampled clk edge
+meas tran lap_start when v(tap0)=0.4 rise=1 td=20n
+meas tran lap_end when v(tap0)=0.4 rise=4 td=20n
+let unit_delay = (lap_end-lap_start)/(3*62)
+
+* one unit of the ring, tap15 to tap16, both transitions over three laps
+meas tran up1 when v(tap15)=0.4 rise=1 td=20n
+meas tran down1 when v(tap16)=0.4 fall=1 td=$&up1
+meas tran fall1 when v(tap15)=0.4 fall=1 td=20n
+meas tran rise1 when v(tap16)=0.4 rise=1 td=$&fall1
+meas tran up2 when v(tap15)=0.4 rise=2 td=20n
+meas tran down2 when v(tap16)=0.4 fall=1 td=$&up2
+meas tran fall2 when v(tap15)=0.4 fall=2 td=20n
+meas tran rise2 when v(tap16)=0.4 rise=1 td=$&fall2
+meas tran up3 when v(tap15)=0.4 rise=3 td=20n
+meas tran down3 when v(tap16)=0.4 fall=1 td=$&up3
+meas tran fall3 when v(tap15)=0.4 fall=3 td=20n
+meas tran rise3 when v(tap16)=0.4 rise=1 td=$&fall3
+let unit_delay_ps = 1e12*(down1-up1+down2-up2+down3-up3+rise1-fall1+rise2-fall2+rise3-fall3)/6
+
+* ck rising edges after clk rises at 70 ns, in unit delays from ck0, against their quarters
+meas tran vdd_level find v(vdd) at=1n
+let half = vdd_level/2
+meas tran ck0_rise when v(ck0)=$&half rise=1 td=70n
+meas tran ck1_rise when v(ck1)=$&half rise=1 td=70n
+meas tran ck2_rise when v(ck2)=$&half rise=1 td=70n
+meas tran ck3_rise when v(ck3)=$&half rise=1 td=70n
+let offset1 = (ck1_rise-ck0_rise)/unit_delay-0.25
+let error1 = abs(offset1-floor(offset1+0.5))
+let offset2 = (ck2_rise-ck0_rise)/unit_delay-0.5
+let error2 = abs(offset2-floor(offset2+0.5))
+let offset3 = (ck3_rise-ck0_rise)/unit_delay-0.75
+let error3 = abs(offset3-floor(offset3+0.5))
+let larger = (error1+error2+abs(error1-error2))/2
+let edge_error = (larger+error3+abs(larger-error3))/2
+let ring_freq_mhz = 1e-6/(62*unit_delay)
+print offset1 offset2 offset3 ring_freq_mhz
+print unit_delay_ps edge_error
+.endc
+
+.end

@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the
+plan, and again later by reading the plan against the specification. Each row below is a fault that was
+shown with a concrete case. The last column names the bench or run that covers it. A run that is not built
+yet is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The running ring loads vring with a conductance of 100 to 450 uS. Against that pole a loop with the
+       pass gate dominant has 19 degrees of margin at the slow corner.
+     - blocker
+     - The buffer loop is designed against the ring's measured conductance at every corner, with the pass
+       gate dominant and the vring decap sized with the loop.
+     - ``loop`` bench at every corner (row phase_margin). The fault ``buffer_uncompensated`` removes the
+       compensation and must read under 50 degrees on the same bench.
+   * - DR2
+     - An .ac analysis sees the ring stopped, with leakage only, and passes a loop that rings when the ring
+       runs.
+     - major
+     - The loop bench measures the running ring's current and conductance first and loads the stopped ring
+       with both in the .ac.
+     - ``loop`` bench (figures ring_current_ua, ring_conductance_us). The transient step check with the ring
+       running is not built yet (pending).
+   * - DR3
+     - Opening the start gate steps vring's load from leakage to the ring's current. Samples counted during
+       the droop average a transient.
+     - major
+     - Runs start from an operating point with a bench sink of about the running current on vring, which lets
+       go as start rises. Samples are counted only once the window means of vring settle. The test divider is
+       cleared when test rises.
+     - ``convert`` bench at every corner: twelve valid samples after start, each within one code of the
+       ring's own count (rows startup_count and startup_samples), and settle_ns printed.
+   * - DR4
+     - The four ck edges came from two different shifter transitions, whose skew is far above the 0.125
+       unit row.
+     - blocker
+     - The pairs for ck1 and ck3 pass through one more replica unit, so the four ck shifters see the same
+       input sequence.
+     - ``mc`` bench, which measures at the ck shifter outputs (row edge_spacing).
+   * - DR5
+     - Mismatch of minimum chain units and of the ck shifters gives 0.14 unit of sigma on ck3.
+     - blocker
+     - Chain units are twelve ring units as fingers with twelve times the load, the ck shifters are widened,
+       and the ck nets stay out of clock-tree synthesis. Budget 0.03 + 0.03 + 0.01 unit.
+     - ``mc`` bench, 20 seeds (row edge_spacing). The ck wiring part comes with the flow (pending).
+   * - DR6
+     - The t nets into the banks were booked by neither half of the power row.
+     - blocker
+     - The t and ck nets are booked once, in the transistor half, from their routed capacitance. The ring
+       runs near 145 MHz at typical and bank masters stay closed nine tenths of the period.
+     - ``power`` bench, analog half, with every t net loaded by 15 fF and every ck net by 120 fF. The logic
+       half from OpenSTA comes with the flow (pending).
+   * - DR7
+     - Clock trees on the ck nets would add an unchecked skew of up to a quarter unit.
+     - major
+     - The ck nets are driven by their shifters alone, each bank is placed as a column at its pins.
+     - The flow's report of the four ck net delays (pending, with the flow).
+   * - DR8
+     - No shifter pair around the start gate is right both running and stopped.
+     - major
+     - Shifter 30 keeps the pair (tap30, tap0), and every shifter has the same start-gated footer and
+       pull-ups.
+     - ``ring`` bench: 62 distinct words over one lap (row ring_states) and the stopped supply current
+       (row stopped_current).
+   * - DR9
+     - A lost clk pulse wrapped the 13-bit code to a wrong small value.
+     - minor
+     - Full-width subtraction saturating at 8191, valid low after start and on a lap difference over 21.
+     - Written in the logic. The Icarus cases with a removed clk pulse and a 5 us gap come with the Icarus
+       bench (pending).
+   * - DR10
+     - Settling and twelvefold chain units written as instances made each converter run too long for CI.
+     - major
+     - Chain units are fingers of one device, test mode shares the transfer bench, and the loop row uses the
+       .ac on the measured load.
+     - CI prints its elapsed time at the end of ``make check``, and each converter run prints cpu_s.
+   * - DR11
+     - Stepping vdd at each corner already puts the slow corner at 1.32 V and the fast corner at 1.08 V.
+     - note
+     - The shifters and the pass device are sized for these crossings.
+     - ``supply`` bench at the slow and fast corners (row supply_step).
+   * - DR12
+     - A reviewer read the slow swing as capping sensitivity at 475 uV/LSB. A probe of the bare ring gave a
+       19% ratio of slow swing to fast frequency, so the fault does not hold as stated.
+     - rejected
+     - The ring is sized from the slow swing.
+     - ``ring`` bench at slow prints the frequencies at 0.75 and 0.85 V and swing_mhz.

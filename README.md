@@ -1,0 +1,77 @@
+# grey-ring
+
+grey-ring is a time-domain error ADC for the digital control loop of a buck controller on IHP SG13G2. It
+converts a 0.75 to 0.85 V sense voltage to a 13-bit code at 25 MS/s with first-order noise shaping. The sense
+voltage is buffered onto the supply of a 31-stage inverter ring, so the ring runs faster as the input rises.
+Four latch banks read the ring at four edges a quarter of a unit delay apart, and each code is the number of
+quarter unit delays that the ring advanced in one 40 ns sample. A test pin puts the ring on a tester force pad
+and brings the lap clock, divided by 8, out to a pin that a frequency counter can read.
+
+```
+ vsense --+                      ibias 10 uA
+          +- input_mux -- vin -- ring_buffer --------- vring (0.75-0.85 V, cap_cmim) -----+
+ vforce --+     ^ test               (5T OTA, PMOS pass)      |                          |
+                                                        ring: NAND start + 30 inverters   edge_chain: clk in, units of 1.25 t_d
+                                        start (logic) ---->   tap[30:0]                   a[3:0], b[3:0]
+                                                              |                          |
+                                                   31 x level_shifter (1.2 V)   4 x level_shifter (1.2 V)
+                                                              | t[30:0]                  | ck[3:0]
+ clk 25 MHz --> edge_chain input                              v                          v
+                                 grey_ring_logic (SystemVerilog, 1.2 V)
+                      4 latch banks, 4 encoders of 62 states, 10-bit lap counter, lap guard, subtractor, /8 divider
+                                                              |
+                                               code[12:0], valid, test_clk
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+Two commands set up and check a fresh machine:
+
+    make typ      # the whole converter on transistors at 0.80 V, typical corner
+    make check    # the measurement tests, then the whole sign-off run
+
+`make corners` runs the transfer, ring, loop and supply benches at the slow, typical and fast corners,
+`make mc` runs the 20 mismatch samples of the edge-shift chain, and `make testmode` runs the forced-pin
+cases. `.ci/run` installs what the checks use and calls `make check`, which prints `signoff/pending` and its
+own elapsed time at the end.
+
+The project needs `signoff`, the sign-off command installed on the design machine, besides ngspice with
+XSPICE, Icarus Verilog, Yosys with its built-in slang reader, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+`signoff run signoff/grey_ring.toml` simulates every bench at every corner and holds each figure to the
+specification's rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. A row that is not
+met yet stands in `signoff/pending` with its figure and the reason.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| spice/ | The five blocks, one subcircuit each, and `grey_ring_core.spice`, which wires them as on the chip |
+| rtl/ | The conversion logic in SystemVerilog |
+| benches/ | ngspice decks; `converter.cir` is the whole converter that the convert, supply and power decks include |
+| greyring/ | Measurement code that reads the runs and prints their figures |
+| tests/ | pytest cases for the measurement code, with their inputs in `tests/cases/` |
+| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| doc/ | The design review table and the design failures met so far |
+
+## Clock and ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vsense | analog in | Sense voltage, 0.75 to 0.85 V |
+| vforce | analog in | Tester force pad, used while test is high |
+| test | in | Selects vforce and runs the divided lap clock |
+| ibias | analog in | 10 uA bias current into the pin |
+| clk | in | 25 MHz sampling clock, high for at most 4 ns of each period |
+| rst_n | in | Asynchronous reset, active low; the ring is held stopped |
+| code[12:0] | out | Quarter unit delays counted in the last sample, saturating at 8191 |
+| valid | out | High when code holds a complete sample |
+| test_clk | out | Lap clock divided by 8, in test mode |
+
+The banks sample on the rising edge of their ck, and their masters are open while ck is low. Each ck is clk
+inverted and delayed by the edge-shift chain, so the banks sample just after clk falls, and clk must be high
+for at most 4 ns of its 40 ns period to keep the masters closed nine tenths of the time. Every bench uses that
+waveform.
