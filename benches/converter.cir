@@ -1,9 +1,9 @@
 * grey-ring whole converter with its logic, shared by the convert, transfer and supply decks.
 * A deck includes this file after the core and the logic model, then sets the parameters below.
 
-* Converter runs are counted from the ring's start. The operating point is taken with the ring stopped
-* and a bench sink of about the ring's running current on vring, which lets go as start rises, so the
-* buffer starts near its running state instead of slewing from leakage.
+* Converter runs are counted from the ring's start. Until start rises, a bench sink of about the ring's
+* running current loads vring and then lets go, so the buffer starts near its running state instead of
+* slewing from leakage.
 
 .param vin = 0.80
 .param vin_second = vin
@@ -29,9 +29,9 @@ rforce force_source vforce 10k
 btest test_source 0 v = {testmode} * v(vdd)
 rtest test_source test 1k
 
-* clk at 25 MHz with 100 ps edges, high for 4 ns of each period, from the logic supply
-* Every ck is clk inverted, so the banks' masters are open while clk is high.
-vclock clock_shape 0 pulse(0 1 10n 100p 100p 3.8n 40n)
+* clk at 25 MHz with 100 ps edges, low for 4 ns of each period, from the logic supply
+* Every ck follows clk through the edge-shift chain, so the banks' masters are open while clk is low.
+vclock clock_shape 0 pulse(0 1 10n 100p 100p 35.8n 40n)
 bclock clock_source 0 v = v(clock_shape) * v(vdd)
 rclock clock_source clk 200
 * rst_n falls at 1 ns, so that the logic sees an edge, and rises at 2 ns
@@ -81,11 +81,18 @@ cck3 ck3 0 120f
 * It scales with vring, as the ring's own current does, which also lets source stepping find the
 * operating point.
 * Running current of the ring and its shifters' inputs at 0.80 V by corner (slow is cold, fast is hot),
-* as the loop bench printed it (ring_current_ua).
+* rounded from the loop bench's ring_current_ua (62 uA at tt with the present shifter).
 .param isink_slow = 38u
 .param isink_typ = 65u
 .param isink_fast = 109u
 bsink vring 0 i = (temper < 0 ? {isink_slow} : (temper > 100 ? {isink_fast} : {isink_typ})) * max(v(vring), 0) / 0.8 * 0.5 * (1 - tanh((v(start) - 0.6) / 0.03))
+
+* starting state
+* The whole converter's operating point does not converge at the slow corner, so every run starts from
+* stated node voltages (uic): vring and the buffer input at the input level and the stopped ring's pattern.
+* The other nodes settle during the 90 ns of reset before start.
+.ic v(vring)={vin} v(xcore.vin)={vin}
+.ic v(xcore.tap0)={vin} v(xcore.tap1)=0 v(xcore.tap2)={vin} v(xcore.tap3)=0 v(xcore.tap4)={vin} v(xcore.tap5)=0 v(xcore.tap6)={vin} v(xcore.tap7)=0 v(xcore.tap8)={vin} v(xcore.tap9)=0 v(xcore.tap10)={vin} v(xcore.tap11)=0 v(xcore.tap12)={vin} v(xcore.tap13)=0 v(xcore.tap14)={vin} v(xcore.tap15)=0 v(xcore.tap16)={vin} v(xcore.tap17)=0 v(xcore.tap18)={vin} v(xcore.tap19)=0 v(xcore.tap20)={vin} v(xcore.tap21)=0 v(xcore.tap22)={vin} v(xcore.tap23)=0 v(xcore.tap24)={vin} v(xcore.tap25)=0 v(xcore.tap26)={vin} v(xcore.tap27)=0 v(xcore.tap28)={vin} v(xcore.tap29)=0 v(xcore.tap30)={vin}
 
 * conversion logic
 * The bridges switch at 0.6 V and drive 1.2 V, the middle of the supply range that the supply deck steps through.
@@ -100,8 +107,8 @@ rstart start_drive start 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vdd) v(clk) v(vdd) v(vsense) v(start) v(vring) v(xcore.tap0) v(xcore.tap1) v(xcore.tap2) v(xcore.tap3) v(xcore.tap4) v(xcore.tap5) v(xcore.tap6) v(xcore.tap7) v(xcore.tap8) v(xcore.tap9) v(xcore.tap10) v(xcore.tap11) v(xcore.tap12) v(xcore.tap13) v(xcore.tap14) v(xcore.tap15) v(xcore.tap16) v(xcore.tap17) v(xcore.tap18) v(xcore.tap19) v(xcore.tap20) v(xcore.tap21) v(xcore.tap22) v(xcore.tap23) v(xcore.tap24) v(xcore.tap25) v(xcore.tap26) v(xcore.tap27) v(xcore.tap28) v(xcore.tap29) v(xcore.tap30) v(ck0) v(ck1) v(ck2) v(ck3) v(valid) v(test_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
-tran 10p $&stop 0 40p
-rusage totaltime
-wrdata convert.dump v(clk) v(vdd) v(vsense) v(start) v(vring) v(xcore.tap0) v(xcore.tap1) v(xcore.tap2) v(xcore.tap3) v(xcore.tap4) v(xcore.tap5) v(xcore.tap6) v(xcore.tap7) v(xcore.tap8) v(xcore.tap9) v(xcore.tap10) v(xcore.tap11) v(xcore.tap12) v(xcore.tap13) v(xcore.tap14) v(xcore.tap15) v(xcore.tap16) v(xcore.tap17) v(xcore.tap18) v(xcore.tap19) v(xcore.tap20) v(xcore.tap21) v(xcore.tap22) v(xcore.tap23) v(xcore.tap24) v(xcore.tap25) v(xcore.tap26) v(xcore.tap27) v(xcore.tap28) v(xcore.tap29) v(xcore.tap30) v(ck0) v(ck1) v(ck2) v(ck3) v(valid) v(test_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
+save i(vdd) v(clk) v(vdd) v(sense_source) v(start) v(vring) v(xcore.tap0) v(xcore.tap1) v(xcore.tap2) v(xcore.tap3) v(xcore.tap4) v(xcore.tap5) v(xcore.tap6) v(xcore.tap7) v(xcore.tap8) v(xcore.tap9) v(xcore.tap10) v(xcore.tap11) v(xcore.tap12) v(xcore.tap13) v(xcore.tap14) v(xcore.tap15) v(xcore.tap16) v(xcore.tap17) v(xcore.tap18) v(xcore.tap19) v(xcore.tap20) v(xcore.tap21) v(xcore.tap22) v(xcore.tap23) v(xcore.tap24) v(xcore.tap25) v(xcore.tap26) v(xcore.tap27) v(xcore.tap28) v(xcore.tap29) v(xcore.tap30) v(ck0) v(ck1) v(ck2) v(ck3) v(valid) v(test_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
+tran 10p $&stop 0 40p uic
+rusage time
+wrdata convert.dump v(clk) v(vdd) v(sense_source) v(start) v(vring) v(xcore.tap0) v(xcore.tap1) v(xcore.tap2) v(xcore.tap3) v(xcore.tap4) v(xcore.tap5) v(xcore.tap6) v(xcore.tap7) v(xcore.tap8) v(xcore.tap9) v(xcore.tap10) v(xcore.tap11) v(xcore.tap12) v(xcore.tap13) v(xcore.tap14) v(xcore.tap15) v(xcore.tap16) v(xcore.tap17) v(xcore.tap18) v(xcore.tap19) v(xcore.tap20) v(xcore.tap21) v(xcore.tap22) v(xcore.tap23) v(xcore.tap24) v(xcore.tap25) v(xcore.tap26) v(xcore.tap27) v(xcore.tap28) v(xcore.tap29) v(xcore.tap30) v(ck0) v(ck1) v(ck2) v(ck3) v(valid) v(test_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
 .endc

@@ -6,10 +6,12 @@ vss vss 0 0
 * the ring supply is set by the bench at the mid-range input
 vring vring 0 0.80
 
-* start and clk through real source impedances, clk at 25 MHz with 100 ps edges
-vstart start_source 0 pwl(0 0 1n 0 1.1n {vdd})
+* start and clk through real source impedances, clk with 100 ps edges
+* The first clk edge comes right after start, because the ring and the chain share only ideal supplies
+* and the ring's unit delay is read from the lap that follows.
+vstart start_source 0 pwl(0 0 0.3n 0 0.4n {vdd})
 rstart start_source start 1k
-vclk clk_source 0 pulse(0 {vdd} 30n 100p 100p 19.9n 40n)
+vclk clk_source 0 pwl(0 0 1.5n 0 1.6n {vdd})
 rclk clk_source clk 200
 
 * ring and its tap shifters, t nets at their bank load
@@ -79,10 +81,10 @@ ct30 t30 0 15f
 
 * edge-shift chain and ck shifters, ck nets at a bank's 31 clock pins
 xchain clk vring a0 a1 a2 a3 b0 b1 b2 b3 vss edge_chain
-xck0 a0 b0 ck0 start vring vdd vss level_shifter fingers=4 drive=2
-xck1 a1 b1 ck1 start vring vdd vss level_shifter fingers=4 drive=2
-xck2 a2 b2 ck2 start vring vdd vss level_shifter fingers=4 drive=2
-xck3 a3 b3 ck3 start vring vdd vss level_shifter fingers=4 drive=2
+xck0 a0 b0 ck0 start vring vdd vss level_shifter fingers=12 drive=1
+xck1 a1 b1 ck1 start vring vdd vss level_shifter fingers=12 drive=1
+xck2 a2 b2 ck2 start vring vdd vss level_shifter fingers=12 drive=1
+xck3 a3 b3 ck3 start vring vdd vss level_shifter fingers=12 drive=1
 cck0 ck0 0 120f
 cck1 ck1 0 120f
 cck2 ck2 0 120f
@@ -91,35 +93,28 @@ cck3 ck3 0 120f
 .control
 set num_threads=1
 save vdd tap0 tap15 tap16 ck0 ck1 ck2 ck3
-tran 10p 80n 0 20p
+* 30 ns holds the start lap and one full period at the slow corner (55 MHz)
+tran 10p 30n 0 40p
 
-* unit delay from three laps of the running ring, before the sampled clk edge
-meas tran lap_start when v(tap0)=0.4 rise=1 td=20n
-meas tran lap_end when v(tap0)=0.4 rise=4 td=20n
-let unit_delay = (lap_end-lap_start)/(3*62)
+* unit delay from one full period of tap0 after the start edge has gone round once
+meas tran period_start when v(tap0)=0.4 rise=1
+meas tran period_end when v(tap0)=0.4 rise=2
+let unit_delay = (period_end-period_start)/62
 
-* one unit of the ring, tap15 to tap16, both transitions over three laps
-meas tran up1 when v(tap15)=0.4 rise=1 td=20n
-meas tran down1 when v(tap16)=0.4 fall=1 td=$&up1
-meas tran fall1 when v(tap15)=0.4 fall=1 td=20n
-meas tran rise1 when v(tap16)=0.4 rise=1 td=$&fall1
-meas tran up2 when v(tap15)=0.4 rise=2 td=20n
-meas tran down2 when v(tap16)=0.4 fall=1 td=$&up2
-meas tran fall2 when v(tap15)=0.4 fall=2 td=20n
-meas tran rise2 when v(tap16)=0.4 rise=1 td=$&fall2
-meas tran up3 when v(tap15)=0.4 rise=3 td=20n
-meas tran down3 when v(tap16)=0.4 fall=1 td=$&up3
-meas tran fall3 when v(tap15)=0.4 fall=3 td=20n
-meas tran rise3 when v(tap16)=0.4 rise=1 td=$&fall3
-let unit_delay_ps = 1e12*(down1-up1+down2-up2+down3-up3+rise1-fall1+rise2-fall2+rise3-fall3)/6
+* one unit of the ring, tap15 to tap16, both transitions within that period
+meas tran up when v(tap15)=0.4 rise=1 td=$&period_start
+meas tran down when v(tap16)=0.4 fall=1 td=$&up
+meas tran fall when v(tap15)=0.4 fall=1 td=$&period_start
+meas tran rise when v(tap16)=0.4 rise=1 td=$&fall
+let unit_delay_ps = 1e12*(down-up+rise-fall)/2
 
-* ck rising edges after clk rises at 70 ns, in unit delays from ck0, against their quarters
+* ck rising edges after clk rises, in unit delays from ck0, against their quarters
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level/2
-meas tran ck0_rise when v(ck0)=$&half rise=1 td=70n
-meas tran ck1_rise when v(ck1)=$&half rise=1 td=70n
-meas tran ck2_rise when v(ck2)=$&half rise=1 td=70n
-meas tran ck3_rise when v(ck3)=$&half rise=1 td=70n
+meas tran ck0_rise when v(ck0)=$&half rise=1 td=1.5n
+meas tran ck1_rise when v(ck1)=$&half rise=1 td=1.5n
+meas tran ck2_rise when v(ck2)=$&half rise=1 td=1.5n
+meas tran ck3_rise when v(ck3)=$&half rise=1 td=1.5n
 let offset1 = (ck1_rise-ck0_rise)/unit_delay-0.25
 let error1 = abs(offset1-floor(offset1+0.5))
 let offset2 = (ck2_rise-ck0_rise)/unit_delay-0.5

@@ -118,12 +118,12 @@ set freq_085 = $&freq_mhz
 echo "freq_mhz = $&freq_mhz"
 wrdata ring_words.txt v(vdd) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30)
 
-* the same at 0.75 V, for the swing at this corner
+* two laps at 0.75 V, for the swing at this corner
 alter vsense dc=0.75
 tran 10p 300n 0 40p
 meas tran low_first when v(t0)=$level rise=1 from=200n
-meas tran low_last when v(t0)=$level rise=4 from=200n
-let freq_075_mhz = 3e-6 / (low_last - low_first)
+meas tran low_last when v(t0)=$level rise=3 from=200n
+let freq_075_mhz = 2e-6 / (low_last - low_first)
 let swing_mhz = $freq_085 - freq_075_mhz
 echo "freq_075_mhz = $&freq_075_mhz"
 echo "swing_mhz = $&swing_mhz"

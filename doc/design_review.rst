@@ -95,3 +95,44 @@ yet is listed in ``signoff/pending``.
      - rejected
      - The ring is sized from the slow swing.
      - ``ring`` bench at slow prints the frequencies at 0.75 and 0.85 V and swing_mhz.
+
+A second reading of the plan against the specification found three more cases. Each held for the plan as
+written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - The lap counter's clock pins hang directly on t[0]. At the fast corner and 0.85 V, 40 to 70 fF more on
+       that one net makes t[0] about a unit delay later than its neighbours, so the word shows a false front
+       near tap 0 once a lap. The d_cosim benches load nothing and would not see it.
+     - major
+     - t[0] drives the counter through one small buffer at its pin, and the same cell sits as a dummy on
+       the other 30 t nets, so every t net has one load. The benches load every t net alike (15 fF).
+     - The buffer and dummies come with the flow's netlist, and the transfer run with each net's routed
+       load after it (pending, lap_clock_buffer).
+   * - SR2
+     - With two lap counters on the two edges of t[0], releasing reset can give one extra rising edge or
+       none, depending on the level at which t[0] stopped. The counters then differ by a lap between resets,
+       and a sample that mixes them is off by 248 codes with valid high.
+     - major
+     - There is one counter on the rising edge of t[0], and its copy is taken on the falling edge, so the
+       two can never be a lap apart. Every shifter has PMOS pull-ups on both internal nodes while start is
+       low, and its output is then high, the level that t[0] has with the ring stopped. t[0] therefore only
+       falls when start rises, and its first rising edge is the first lap.
+     - The convert bench starts from reset at every run. Resets released at several ring phases are not run
+       yet (pending, reset_phases).
+   * - SR3
+     - The banks' masters are open while ck is low, and the power budget assumes that for a tenth of the
+       period. Nothing set clk's duty cycle, and a 50% clock adds about 150 uW.
+     - major
+     - Each ck follows clk through the edge-shift chain with clk's duty cycle. The clk port is defined with a
+       low time of at most 4 ns in the README, and every bench drives that waveform.
+     - Every converter deck (``benches/converter.cir``). The same waveform in the OpenSTA clock definition
+       comes with the flow (pending, clock_definition).

@@ -173,9 +173,10 @@ def testmode_error_pct(pairs, period):
 
 
 def frequency(time, wave, level, after):
-    """Mean frequency over the whole rising periods after a time."""
+    """Mean frequency after a time: the slope of a straight line through the rising edges, which weighs
+    every edge alike rather than the first and last alone."""
     edges = crossings(time, wave, level)
     edges = edges[edges >= after]
     if len(edges) < 3:
         raise BadDump(f"fewer than three rising edges after {after * 1e9:.0f} ns")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+    return float(np.polyfit(edges - edges[0], np.arange(len(edges)), 1)[0])

@@ -30,8 +30,9 @@ def figures(dump, found):
     time = dump["time"]
     started = step_time(time, dump["v(start)"], 0, 1.2)
     supply = step_time(time, dump["v(vdd)"], 1.08, 1.32)
-    sense_levels = level(time, dump["v(vsense)"], 0, supply), level(time, dump["v(vsense)"], time[-1] - 20e-9, time[-1])
-    sense = step_time(time, dump["v(vsense)"], *sense_levels)
+    source = dump["v(sense_source)"]
+    sense_levels = level(time, source, 0, supply), level(time, source, time[-1] - 20e-9, time[-1])
+    sense = step_time(time, source, *sense_levels)
     if not started < supply < sense:
         raise BadDump("start, the supply step and the input step are out of order")
     means = [codes.mean_code(convert.steady(dump, found, begin, end)[1])

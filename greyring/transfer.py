@@ -31,8 +31,7 @@ def deck(template, root, header, netlist, vsense, vforce, test, stop):
     body = body.replace('"$ROOT/build/logic.vvp"', '"logic.vvp"').replace("$ROOT", str(root))
     settings = [f".param vin = {vsense}", f".param vforce = {vforce}", f".param testmode = {test}",
                 f".param stop_ns = {stop}"]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", ".options method=gear reltol=1e-4",
-                      body, *settings, ".end", ""])
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", body, *settings, ".end", ""])
 
 
 def spiceinit():

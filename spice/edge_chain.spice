@@ -2,16 +2,14 @@
 
 .subckt edge_chain clk vring a0 a1 a2 a3 b0 b1 b2 b3 vss
 
-* Every stage is twelve ring units as fingers of one device pair. Chain units (e1 to e4) drive
-* twelve taps' load plus a quarter, so 1.25 unit delays. Replicas drive twelve taps' load, so one unit delay.
-* Edge map in unit delays after e0 falls (clk rising), with the pair's later input setting the ck edge:
-*   ck0  a0 = R(e0)  b0 = R(e1)            edge 2.25
-*   ck1  a1 = R(b0)  b1 = R(a2)            edge 4.50
-*   ck2  a2 = R(e2)  b2 = R(e3)            edge 4.75
-*   ck3  a3 = R(b2)  b3 = R(x4), x4 = R(e4)  edge 7.00
-* Modulo one unit the edges sit at 0.25, 0.5, 0.75 and 0. ck1 and ck3 take one replica more than ck0 and ck2,
-* so every a input rises and every b input falls, and all four shifters make the same transition.
-* Every ck shifter input comes from a replica, because the shifter delay depends on the input edge rate.
+* Every stage is twelve ring units as fingers of one device pair. Edges in unit delays after e0 falls,
+* with the later input of each pair setting its ck edge:
+*   ck0  a0 = R(e0)  b0 = R(e1)              2.25
+*   ck1  a1 = R(b0)  b1 = R(a2)              4.50
+*   ck2  a2 = R(e2)  b2 = R(e3)              4.75
+*   ck3  a3 = R(b2)  b3 = R(x4), x4 = R(e4)  7.00
+* Chain units (e1 to e4) are 1.25 unit delays and replicas R are one. The extra replica on ck1 and ck3 makes
+* every a input rise and every b input fall, so all four shifters make the same transition.
 
 * clock input, PMOS held off by the 1.2 V clk
 xinput_p e0 clk vring vring sg13_lv_pmos w=27u l=0.13u ng=12 ad=5.13p as=5.805p pd=31.56u ps=36.66u
@@ -62,25 +60,40 @@ xdummy_b3_p dummy_b3 b3 vring vring sg13_lv_pmos w=27u l=0.13u ng=12 ad=5.13p as
 xdummy_b3_n dummy_b3 b3 vss vss sg13_lv_nmos w=18u l=0.13u ng=12 ad=3.42p as=3.87p pd=22.56u ps=26.16u
 
 * tap shifter stand-ins on replica outputs
-* Twelve taps carry 24 shifter gates, less the ck shifter's own 4 fingers. A real shifter input loads a tap
-* more than its bare gate, so 41u more gate brings a replica to one unit delay at typical.
-xgates_a0 vss a0 vss vss sg13_lv_nmos w=81u l=0.13u ng=40 ad=15.39p as=15.9975p pd=96.2u ps=100.85u
-xgates_b0 vss b0 vss vss sg13_lv_nmos w=81u l=0.13u ng=40 ad=15.39p as=15.9975p pd=96.2u ps=100.85u
-xgates_a1 vss a1 vss vss sg13_lv_nmos w=81u l=0.13u ng=40 ad=15.39p as=15.9975p pd=96.2u ps=100.85u
-xgates_b1 vss b1 vss vss sg13_lv_nmos w=81u l=0.13u ng=40 ad=15.39p as=15.9975p pd=96.2u ps=100.85u
-xgates_a2 vss a2 vss vss sg13_lv_nmos w=81u l=0.13u ng=40 ad=15.39p as=15.9975p pd=96.2u ps=100.85u
-xgates_b2 vss b2 vss vss sg13_lv_nmos w=81u l=0.13u ng=40 ad=15.39p as=15.9975p pd=96.2u ps=100.85u
-xgates_a3 vss a3 vss vss sg13_lv_nmos w=81u l=0.13u ng=40 ad=15.39p as=15.9975p pd=96.2u ps=100.85u
-xgates_b3 vss b3 vss vss sg13_lv_nmos w=81u l=0.13u ng=40 ad=15.39p as=15.9975p pd=96.2u ps=100.85u
-xgates_x4 vss x4 vss vss sg13_lv_nmos w=89u l=0.13u ng=44 ad=16.91p as=17.5168p pd=105.72u ps=110.3655u
+* Twelve taps carry 24 shifter inputs, and the ck shifter supplies twelve of them. The rest is NMOS gate and
+* MIM capacitor, and their ratio was chosen across the corners. With NMOS gates alone the replicas ran 4% slow
+* against the ring at the fast corner, and with more MIM the chain ran slow at the slow corner (MIM is 10% high there).
+xgates_n_a0 vss a0 vss vss sg13_lv_nmos w=59u l=0.13u ng=24 ad=11.21p as=11.95p pd=68.12u ps=73.64u
+xgates_n_b0 vss b0 vss vss sg13_lv_nmos w=59u l=0.13u ng=24 ad=11.21p as=11.95p pd=68.12u ps=73.64u
+xgates_n_a1 vss a1 vss vss sg13_lv_nmos w=59u l=0.13u ng=24 ad=11.21p as=11.95p pd=68.12u ps=73.64u
+xgates_n_b1 vss b1 vss vss sg13_lv_nmos w=59u l=0.13u ng=24 ad=11.21p as=11.95p pd=68.12u ps=73.64u
+xgates_n_a2 vss a2 vss vss sg13_lv_nmos w=59u l=0.13u ng=24 ad=11.21p as=11.95p pd=68.12u ps=73.64u
+xgates_n_b2 vss b2 vss vss sg13_lv_nmos w=59u l=0.13u ng=24 ad=11.21p as=11.95p pd=68.12u ps=73.64u
+xgates_n_a3 vss a3 vss vss sg13_lv_nmos w=59u l=0.13u ng=24 ad=11.21p as=11.95p pd=68.12u ps=73.64u
+xgates_n_b3 vss b3 vss vss sg13_lv_nmos w=59u l=0.13u ng=24 ad=11.21p as=11.95p pd=68.12u ps=73.64u
+xgates_n_x4 vss x4 vss vss sg13_lv_nmos w=80u l=0.13u ng=34 ad=15.2p as=15.91p pd=92.92u ps=98.23u
+xmim_a0 a0 vss cap_cmim w=5.55u l=5.55u
+xmim_a1 a1 vss cap_cmim w=5.55u l=5.55u
+xmim_a2 a2 vss cap_cmim w=5.55u l=5.55u
+xmim_a3 a3 vss cap_cmim w=5.55u l=5.55u
+xmim_b0 b0 vss cap_cmim w=5.55u l=5.55u
+xmim_b1 b1 vss cap_cmim w=5.55u l=5.55u
+xmim_b2 b2 vss cap_cmim w=5.55u l=5.55u
+xmim_b3 b3 vss cap_cmim w=5.55u l=5.55u
+xmim_x4 x4 vss cap_cmim w=7.55u l=7.55u
 
-* chain node load, sized for 1.25 unit delays at typical 0.80 V
-* NMOS gate like the shifter inputs that load the ring, so the ratio follows process and supply.
-xquarter_e0 vss e0 vss vss sg13_lv_nmos w=100u l=0.13u ng=50 ad=19p as=19.6p pd=119u ps=123.6u
-xquarter_e1 vss e1 vss vss sg13_lv_nmos w=100u l=0.13u ng=50 ad=19p as=19.6p pd=119u ps=123.6u
-xquarter_e2 vss e2 vss vss sg13_lv_nmos w=100u l=0.13u ng=50 ad=19p as=19.6p pd=119u ps=123.6u
-xquarter_e3 vss e3 vss vss sg13_lv_nmos w=100u l=0.13u ng=50 ad=19p as=19.6p pd=119u ps=123.6u
-xquarter_e4 vss e4 vss vss sg13_lv_nmos w=100u l=0.13u ng=50 ad=19p as=19.6p pd=119u ps=123.6u
+* quarter loads on the chain nodes
+* Trimmed together with the replica loads for ck offsets near zero at tt, ss -40 C and ff 125 C.
+xquarter_n_e0 vss e0 vss vss sg13_lv_nmos w=174u l=0.13u ng=72 ad=33.06p as=33.78p pd=201.4u ps=206.8u
+xquarter_n_e1 vss e1 vss vss sg13_lv_nmos w=174u l=0.13u ng=72 ad=33.06p as=33.78p pd=201.4u ps=206.8u
+xquarter_n_e2 vss e2 vss vss sg13_lv_nmos w=174u l=0.13u ng=72 ad=33.06p as=33.78p pd=201.4u ps=206.8u
+xquarter_n_e3 vss e3 vss vss sg13_lv_nmos w=174u l=0.13u ng=72 ad=33.06p as=33.78p pd=201.4u ps=206.8u
+xquarter_n_e4 vss e4 vss vss sg13_lv_nmos w=174u l=0.13u ng=72 ad=33.06p as=33.78p pd=201.4u ps=206.8u
+xmim_e0 e0 vss cap_cmim w=3.2u l=3.2u
+xmim_e1 e1 vss cap_cmim w=3.2u l=3.2u
+xmim_e2 e2 vss cap_cmim w=3.2u l=3.2u
+xmim_e3 e3 vss cap_cmim w=3.2u l=3.2u
+xmim_e4 e4 vss cap_cmim w=3.2u l=3.2u
 
 * estimated wire loads, twelve taps' worth
 cwire_e0 e0 vss 24f

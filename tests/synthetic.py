@@ -8,7 +8,7 @@ VRING = 0.8
 STEP = 2e-12
 PERIOD = 40e-9
 FIRST_CLK = 10e-9
-BANK_DELAY = 5.3e-9  # clk high for 4 ns, then the chain and a shifter
+BANK_DELAY = 1.3e-9  # the chain and a shifter
 
 
 def ring_laps(time, start, frequency, ramp):
@@ -29,7 +29,7 @@ def run(frequency=145e6, ramp=2e13, start=50e-9, stop=420e-9, offsets=(0, 0.25, 
     taps = [VRING * np.clip(0.5 - 20 * (-1) ** tap * np.sin(np.pi * (units - tap - 0.5) / 31), 0, 1)
             for tap in range(31)]
     edges = FIRST_CLK + PERIOD * np.arange(int((stop - FIRST_CLK) / PERIOD) + 1)
-    clk = np.where(((time - FIRST_CLK) % PERIOD < 4e-9) & (time >= FIRST_CLK), VDD, 0.0)
+    clk = np.where(((time - FIRST_CLK) % PERIOD < PERIOD - 4e-9) & (time >= FIRST_CLK), VDD, 0.0)
     unit = 1 / (62 * frequency)
     banks = []
     for offset in offsets:

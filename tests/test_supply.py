@@ -18,7 +18,7 @@ def stepped_run(low_vdd_hz, high_vdd_hz, high_sense_hz, supply_step=SUPPLY_STEP)
         return low_vdd_hz * first + high_vdd_hz * second + high_sense_hz * third
 
     extra = {"v(vdd)": lambda time: np.where(time < supply_step, 1.08, 1.32),
-             "v(vsense)": lambda time: np.where(time < SENSE_STEP, 0.80, 0.81)}
+             "v(sense_source)": lambda time: np.where(time < SENSE_STEP, 0.80, 0.81)}
     return synthetic.run(start=START, stop=1000e-9, laps_of=laps, extra=extra)
 
 

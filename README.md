@@ -65,13 +65,13 @@ met yet stands in `signoff/pending` with its figure and the reason.
 | vforce | analog in | Tester force pad, used while test is high |
 | test | in | Selects vforce and runs the divided lap clock |
 | ibias | analog in | 10 uA bias current into the pin |
-| clk | in | 25 MHz sampling clock, high for at most 4 ns of each period |
+| clk | in | 25 MHz sampling clock, low for at most 4 ns of each period |
 | rst_n | in | Asynchronous reset, active low; the ring is held stopped |
 | code[12:0] | out | Quarter unit delays counted in the last sample, saturating at 8191 |
 | valid | out | High when code holds a complete sample |
 | test_clk | out | Lap clock divided by 8, in test mode |
 
-The banks sample on the rising edge of their ck, and their masters are open while ck is low. Each ck is clk
-inverted and delayed by the edge-shift chain, so the banks sample just after clk falls, and clk must be high
-for at most 4 ns of its 40 ns period to keep the masters closed nine tenths of the time. Every bench uses that
-waveform.
+The banks sample on the rising edge of their ck, and their masters are open while ck is low. Each ck follows
+clk through the edge-shift chain, about a nanosecond later, with the same duty cycle. clk must therefore be
+low for at most 4 ns of its 40 ns period, which keeps the masters closed nine tenths of the time. Every bench
+uses that waveform.

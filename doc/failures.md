@@ -60,3 +60,49 @@ takes after the transient. Both rings carry a .nodeset of the stopped pattern, a
 is 0 V at the .ac operating point. A second transient after `alter` stopped with 'timestep too small' at ss,
 so the probe ring's two supply levels are steps in one transient. A negative current source as the ring's
 load hurt convergence, and the load is now its Thevenin equivalent.
+
+## Level shifter skew, second cut
+Putting an input-gated PMOS in series with each cross-coupled PMOS removed the swapped edges at 0.85 V (no
+bubbles at tt, slow or fast), but the skew between the two transitions still moves with the input and
+with vdd, because the fall is a pull-down gated at vring and the rise is a release from vdd. A unit probe
+read -0.80 unit delays at the slow corner with vdd at 1.32 V and about +1.2 (swapped) at the fast corner
+with vdd at 1.08 V. Wider pull-ups, lighter inputs and a pair of vring inverters before each input were
+tried and were worse. The likely fix makes both output edges pull-downs set by the later tap.
+
+## Edge-shift chain after the shifter change
+The shifter's input gained a PMOS gate on vdd, which slowed the ring by about a quarter while the chain's
+NMOS-only stand-in loads did not follow, and edge_error went to 0.45 unit. NMOS-only loads ran 2 to 4% slow
+at the fast corner and MIM-heavy loads ran slow at ss, where the kit's MIM is 10% high. The loads are now a
+blend of NMOS gate and cap_cmim per node type, trimmed against the real shifter, and every ck input comes
+from a replica because the ck shifter's delay depends on its input edge rate.
+
+## Edge-shift chain disturbs vring in the whole converter
+In the mismatch bench vring comes from a bench source, and the ck edges sit within 0.05 unit of their
+quarters. In the whole converter the chain's twelvefold units and their loads move about 2 pC at every clk
+edge, against about 1 pF of vring decap, and vring swings from 0.59 to 0.91 V for a few nanoseconds after
+each clk edge (convert bench at tt). The ck shifters fire at different moments of that dip, and their
+delays follow it, so the four banks sample at fractions 0, 0.04, 0.27 and 0.65 of a unit instead of
+quarters. The mean code is still right (code_error 0.83), but single samples are off by up to 3.5 codes.
+Not fixed yet. The chain's charge has to come down, or the chain needs decoupling of its own that holds
+vring within a few mV for the chain's 2 ns.
+
+## Operating point of the whole converter at the slow corner
+At ss and -40 C the whole converter found no operating point (gmin and source stepping both failed), with
+or without the logic and the edge chain, and with a .nodeset of the ring's stopped pattern from the top
+level. The ring bench, with the same mux, buffer, ring and shifters, converges. A first fix made the bench
+sink scale with vring, because source stepping does not scale a behavioural current and the fixed sink
+pulled an unpowered vring negative, and that was enough for the ring bench but not for the converter. The
+converter decks now start the transient from stated node voltages (uic): vring and the buffer input at the
+input level and the stopped ring's pattern. The rest settles during the 90 ns of reset before start.
+
+## Supply step detected on the pad
+The supply bench first found the input step on the vsense pad, which carries a few mV of ripple from the
+ring through the mux and the OTA's input gate, and read 52 steps. It now reads the source behind the 10 kOhm.
+
+## Start-up code error against a coarse ring count
+The ring's own count was first interpolated between the rising and falling edges of t0 alone. The edge
+chain's vring dip at every clk edge moves the ring within a lap, so that count was off by up to 13 codes in
+a sample. The count now uses every edge of every tap, one per unit delay.
+
+## CPU time counted from the log
+`rusage totaltime` prints nothing in batch mode. The decks use `rusage time`, which prints the analysis time.
