@@ -1,13 +1,12 @@
 """Figures of one whole-converter run, read from its dump and log."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import codes
-from .waves import BadDump, analysis_seconds, crossings, read
+from .waves import BadDump, analysis_seconds, crossings, read, report
 
 CODE_BITS = 13
 # Samples averaged for the mean code, as in the specification's rows
@@ -56,19 +55,14 @@ def figures(dump, found, vdd):
     }
 
 
-def main(arguments):
-    folder = Path(os.environ.get("SIGNOFF_DIR", arguments[0] if arguments else "."))
-    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else float(arguments[1])
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
     dump, found = load(folder, vdd)
     _, results = figures(dump, found, vdd)
     results["cpu_s"] = analysis_seconds((folder / "run.log").read_text())
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    return results
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except (BadDump, OSError, KeyError) as error:
-        print(f"convert: {error}", file=sys.stderr)
-        sys.exit(1)
+    report("convert", main)

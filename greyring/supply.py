@@ -1,13 +1,12 @@
 """Supply bench figures: the code shift for a step of vdd, referred to the input by a step of vsense."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import codes, convert
-from .waves import BadDump, analysis_seconds, crossings
+from .waves import BadDump, analysis_seconds, crossings, report
 
 
 def step_time(time, wave, low, high):
@@ -53,13 +52,8 @@ def main():
     dump, found = convert.load(folder, 1.2)
     results = figures(dump, found)
     results["cpu_s"] = analysis_seconds((folder / "run.log").read_text())
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    return results
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BadDump, OSError, KeyError) as error:
-        print(f"supply: {error}", file=sys.stderr)
-        sys.exit(1)
+    report("supply", main)

@@ -2,13 +2,11 @@
 
 import concurrent.futures
 import os
-import re
 import subprocess
-import sys
 from pathlib import Path
 
 from . import codes, convert
-from .waves import BadDump, analysis_seconds
+from .waves import BadDump, analysis_seconds, report
 
 # name, vsense, vforce, test pin, stop time
 CASES = [
@@ -94,13 +92,8 @@ def main():
         "test_085_mhz": pairs[1][0] / 1e6,
         "cpu_s": cpu,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BadDump, OSError, KeyError) as error:
-        print(f"transfer: {error}", file=sys.stderr)
-        sys.exit(1)
+    report("transfer", main)

@@ -2,6 +2,7 @@
 
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -56,3 +57,14 @@ def analysis_seconds(log_text):
     if not found or not all(map(math.isfinite, found)):
         raise BadDump("the log holds no analysis time")
     return sum(found)
+
+
+def report(script, measure):
+    """Print the figures that measure returns, one `name = value` a line, or exit non-zero on a bad run."""
+    try:
+        figures = measure()
+    except (BadDump, OSError, KeyError) as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

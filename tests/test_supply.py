@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import synthetic
-from greyring import convert, supply
+from greyring import supply
 from greyring.waves import BadDump
 
 START, SUPPLY_STEP, SENSE_STEP = 50e-9, 400e-9, 700e-9
