@@ -106,3 +106,15 @@ a sample. The count now uses every edge of every tap, one per unit delay.
 
 ## CPU time counted from the log
 `rusage totaltime` prints nothing in batch mode. The decks use `rusage time`, which prints the analysis time.
+
+## Planted buffer fault crashes at the slow corner
+With the compensation removed, the loop bench reads -39.9 degrees at tt and -36.4 at fast, but at the slow
+corner its operating point does not converge and the run stops. signoff counts a crash as no catch, so the
+fault stands in the pending list until the loop bench starts from stated node voltages as the converter
+decks do.
+
+## CI time
+The first clean-clone check took 55 min 51 s on 8 cores, over the 45 minutes aimed at. The transfer bench
+(about 2400 to 3200 s of CPU a corner under load) and the supply bench (about 1000 to 1300 s) dominate, and
+the supply runs only started 20 minutes in. The loop bench under the planted fault at the slow corner took
+another 15 minutes before it stopped.
