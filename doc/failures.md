@@ -108,7 +108,7 @@ a sample. The count now uses every edge of every tap, one per unit delay.
 `rusage totaltime` prints nothing in batch mode. The decks use `rusage time`, which prints the analysis time.
 
 ## Planted buffer fault crashes at the slow corner
-With the compensation removed, the loop bench reads -39.9 degrees at tt and -36.4 at fast, but at the slow
+With the compensation removed, the loop bench reads -40.3 degrees at tt and -41.1 at fast, but at the slow
 corner its operating point does not converge and the run stops. signoff counts a crash as no catch, so the
 fault stands in the pending list until the loop bench starts from stated node voltages as the converter
 decks do.
