@@ -59,7 +59,8 @@ Two commands set up and check a fresh machine:
 `make corners` runs the transfer, ring, loop and supply benches at the slow, typical and fast corners,
 `make mc` runs the 20 mismatch samples of the edge-shift chain, and `make testmode` runs the forced-pin
 cases. `.ci/run` installs what the checks use and calls `make check`, which prints `signoff/pending` and its
-own elapsed time at the end.
+own elapsed time at the end. The clean-clone check of commit dbd4a2a took 55 min 51 s on 8 cores, over the
+45 minutes aimed at; the transfer and supply benches take most of it.
 
 The project needs `signoff`, the sign-off command installed on the design machine, besides ngspice with
 XSPICE, Icarus Verilog, Yosys with its built-in slang reader, and the IHP SG13G2 PDK under `$PDK_ROOT`.
