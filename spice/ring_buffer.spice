@@ -22,7 +22,7 @@ xloado gate mirror vdd vdd sg13_lv_pmos w=32u l=1u ng=4 ad=5.44p as=8.16p pd=33.
 xpass vring gate vdd vdd sg13_lv_pmos w=80u l=0.2u ng=40 ad=13.6p as=14.3p pd=96u ps=100u
 
 * bleed
-* About 8 uA from a 1/5 mirror keeps the pass device conducting and the loop stable while the ring is stopped.
+* About 8 uA, 0.8 of the bias current, keeps the pass device conducting and the loop stable while the ring is stopped.
 xbleed vring ibias vss vss sg13_lv_nmos w=1.6u l=2u ng=1 ad=0.54p as=0.54p pd=3.88u ps=3.88u
 
 * feedback tap
@@ -38,5 +38,13 @@ xzero zero vring vss rppd w=0.5u l=18u
 * decoupling
 * About 1 pF only. A larger decap lowers the output pole and costs phase margin with the stopped ring.
 xdecap vring vss cap_cmim w=26u l=26u
+
+* estimated wire loads
+* The pass gate runs along the 80 um device and vring out to the ring and the chain.
+cwire_gate gate vss 10f
+cwire_mirror mirror vss 3f
+cwire_tail tail vss 2f
+cwire_sense sense vss 2f
+cwire_vring vring vss 20f
 
 .ends ring_buffer

@@ -118,3 +118,9 @@ The first clean-clone check took 55 min 51 s on 8 cores, over the 45 minutes aim
 (about 2400 to 3200 s of CPU a corner under load) and the supply bench (about 1000 to 1300 s) dominate, and
 the supply runs only started 20 minutes in. The loop bench under the planted fault at the slow corner took
 another 15 minutes before it stopped.
+
+## Loop bench operating point
+The clean-clone check noted that one loop bench run reached its operating point only through ngspice's
+transient fallback, so a node of the stopped ring may sit unsettled in the .ac. The figures read normally
+(95 to 105 degrees), but the bench should start from stated node voltages as the converter decks do, which
+is also what the planted buffer fault needs at the slow corner.
