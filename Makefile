@@ -41,7 +41,7 @@ test:
 check: build/logic.vvp
 	@start=$$(date +%s); \
 	python3 -m pytest -q tests; tests=$$?; \
-	$(SIGNOFF) run $(CONFIG) -j 6; signoff=$$?; \
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS); signoff=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	echo "check took $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
 	test $$tests -eq 0 -a $$signoff -eq 0

@@ -6,43 +6,46 @@
 vdd vdd 0 {vdd}
 
 * running ring on an ideal supply, stepped by 10 mV for its conductance
-* The probe is unpowered at the .ac operating point, which otherwise fails at the slow corner.
+* The probe and its shifters are unpowered at the operating points (dc 0), so that the operating point holds
+* the buffer and the stopped ring alone. The probe powers up at time zero with start low, and starts at 8 ns,
+* once its stopped pattern has settled at the slow corner (30 stages of about 0.15 ns).
 vprobe probe_vring 0 dc 0 pwl(0 0.8 {vstep_time} 0.8 {vstep_time+0.2n} 0.81)
-vprobe_start probe_start 0 pwl(0 0 1n 0 1.1n {vdd})
+vprobe_vdd probe_vdd 0 dc 0 pwl(0 {vdd} 1 {vdd})
+vprobe_start probe_start 0 pwl(0 0 8n 0 8.1n {vdd})
 xprobe probe_vring probe_start probe0 probe1 probe2 probe3 probe4 probe5 probe6 probe7 probe8 probe9 probe10 probe11 probe12 probe13 probe14 probe15 probe16 probe17 probe18 probe19 probe20 probe21 probe22 probe23 probe24 probe25 probe26 probe27 probe28 probe29 probe30 0 ring
 
 * tap shifters as the ring's load, t nets at their bank load
-xprobe_shift0 probe0 probe1 probe_t0 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift1 probe1 probe2 probe_t1 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift2 probe2 probe3 probe_t2 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift3 probe3 probe4 probe_t3 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift4 probe4 probe5 probe_t4 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift5 probe5 probe6 probe_t5 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift6 probe6 probe7 probe_t6 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift7 probe7 probe8 probe_t7 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift8 probe8 probe9 probe_t8 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift9 probe9 probe10 probe_t9 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift10 probe10 probe11 probe_t10 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift11 probe11 probe12 probe_t11 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift12 probe12 probe13 probe_t12 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift13 probe13 probe14 probe_t13 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift14 probe14 probe15 probe_t14 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift15 probe15 probe16 probe_t15 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift16 probe16 probe17 probe_t16 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift17 probe17 probe18 probe_t17 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift18 probe18 probe19 probe_t18 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift19 probe19 probe20 probe_t19 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift20 probe20 probe21 probe_t20 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift21 probe21 probe22 probe_t21 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift22 probe22 probe23 probe_t22 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift23 probe23 probe24 probe_t23 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift24 probe24 probe25 probe_t24 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift25 probe25 probe26 probe_t25 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift26 probe26 probe27 probe_t26 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift27 probe27 probe28 probe_t27 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift28 probe28 probe29 probe_t28 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift29 probe29 probe30 probe_t29 probe_start probe_vring vdd 0 level_shifter
-xprobe_shift30 probe30 probe0 probe_t30 probe_start probe_vring vdd 0 level_shifter
+xprobe_shift0 probe0 probe1 probe_t0 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift1 probe1 probe2 probe_t1 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift2 probe2 probe3 probe_t2 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift3 probe3 probe4 probe_t3 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift4 probe4 probe5 probe_t4 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift5 probe5 probe6 probe_t5 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift6 probe6 probe7 probe_t6 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift7 probe7 probe8 probe_t7 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift8 probe8 probe9 probe_t8 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift9 probe9 probe10 probe_t9 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift10 probe10 probe11 probe_t10 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift11 probe11 probe12 probe_t11 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift12 probe12 probe13 probe_t12 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift13 probe13 probe14 probe_t13 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift14 probe14 probe15 probe_t14 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift15 probe15 probe16 probe_t15 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift16 probe16 probe17 probe_t16 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift17 probe17 probe18 probe_t17 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift18 probe18 probe19 probe_t18 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift19 probe19 probe20 probe_t19 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift20 probe20 probe21 probe_t20 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift21 probe21 probe22 probe_t21 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift22 probe22 probe23 probe_t22 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift23 probe23 probe24 probe_t23 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift24 probe24 probe25 probe_t24 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift25 probe25 probe26 probe_t25 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift26 probe26 probe27 probe_t26 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift27 probe27 probe28 probe_t27 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift28 probe28 probe29 probe_t28 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift29 probe29 probe30 probe_t29 probe_start probe_vring probe_vdd 0 level_shifter
+xprobe_shift30 probe30 probe0 probe_t30 probe_start probe_vring probe_vdd 0 level_shifter
 cprobe_t0 probe_t0 0 15f
 cprobe_t1 probe_t1 0 15f
 cprobe_t2 probe_t2 0 15f
@@ -99,9 +102,7 @@ vload load_reference 0 0
 vinject xbuffer.sense vring dc 0 ac 0
 iinject 0 xbuffer.sense dc 0 ac 0
 
-* stopped pattern of both rings, even taps high
-* The operating point at the slow corner does not converge without this hint.
-.nodeset v(probe0)=0.8 v(probe1)=0 v(probe2)=0.8 v(probe3)=0 v(probe4)=0.8 v(probe5)=0 v(probe6)=0.8 v(probe7)=0 v(probe8)=0.8 v(probe9)=0 v(probe10)=0.8 v(probe11)=0 v(probe12)=0.8 v(probe13)=0 v(probe14)=0.8 v(probe15)=0 v(probe16)=0.8 v(probe17)=0 v(probe18)=0.8 v(probe19)=0 v(probe20)=0.8 v(probe21)=0 v(probe22)=0.8 v(probe23)=0 v(probe24)=0.8 v(probe25)=0 v(probe26)=0.8 v(probe27)=0 v(probe28)=0.8 v(probe29)=0 v(probe30)=0.8
+* stopped pattern of the buffer's ring, even taps high
 .nodeset v(tap0)=0.8 v(tap1)=0 v(tap2)=0.8 v(tap3)=0 v(tap4)=0.8 v(tap5)=0 v(tap6)=0.8 v(tap7)=0 v(tap8)=0.8 v(tap9)=0 v(tap10)=0.8 v(tap11)=0 v(tap12)=0.8 v(tap13)=0 v(tap14)=0.8 v(tap15)=0 v(tap16)=0.8 v(tap17)=0 v(tap18)=0.8 v(tap19)=0 v(tap20)=0.8 v(tap21)=0 v(tap22)=0.8 v(tap23)=0 v(tap24)=0.8 v(tap25)=0 v(tap26)=0.8 v(tap27)=0 v(tap28)=0.8 v(tap29)=0 v(tap30)=0.8 v(vring)=0.8
 
 .control
@@ -110,12 +111,12 @@ save vprobe#branch probe0
 
 * ring current and conductance, each over the whole laps that fit in its window
 tran 20p 180n
-meas tran first_low when v(probe0)=0.4 rise=1 td=10n
-meas tran second_low when v(probe0)=0.4 rise=2 td=10n
+meas tran first_low when v(probe0)=0.4 rise=1 td=12n
+meas tran second_low when v(probe0)=0.4 rise=2 td=12n
 let laps = floor((75n-first_low)/(second_low-first_low))
 let lap_count = laps+1
-meas tran lap_start_low when v(probe0)=0.4 rise=1 td=10n
-meas tran lap_end_low when v(probe0)=0.4 rise=$&lap_count td=10n
+meas tran lap_start_low when v(probe0)=0.4 rise=1 td=12n
+meas tran lap_end_low when v(probe0)=0.4 rise=$&lap_count td=12n
 meas tran charge_low integ vprobe#branch from=$&lap_start_low to=$&lap_end_low
 meas tran lap_start_high when v(probe0)=0.4 rise=1 td=95n
 meas tran lap_end_high when v(probe0)=0.4 rise=$&lap_count td=95n

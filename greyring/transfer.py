@@ -8,15 +8,16 @@ from pathlib import Path
 from . import codes, convert
 from .waves import BadDump, analysis_seconds, report
 
-# name, vsense, vforce, test pin, stop time
+# name, vsense, vforce, test pin, stop time; the longer test-mode runs first
 CASES = [
+    ("test_075", 0.80, 0.75, 1, 720),
+    ("test_085", 0.80, 0.85, 1, 720),
     ("normal_075", 0.75, 0.80, 0, 480),
     ("normal_080", 0.80, 0.75, 0, 480),
     ("normal_085", 0.85, 0.80, 0, 480),
-    ("test_075", 0.80, 0.75, 1, 720),
-    ("test_085", 0.80, 0.85, 1, 720),
 ]
-WORKERS = 3
+# One ngspice run a worker, all five at once, so that a corner takes as long as its longest run
+WORKERS = len(CASES)
 PERIOD = 40e-9
 
 

@@ -108,10 +108,10 @@ a sample. The count now uses every edge of every tap, one per unit delay.
 `rusage totaltime` prints nothing in batch mode. The decks use `rusage time`, which prints the analysis time.
 
 ## Planted buffer fault crashes at the slow corner
-With the compensation removed, the loop bench reads -40.3 degrees at tt and -41.1 at fast, but at the slow
-corner its operating point does not converge and the run stops. signoff counts a crash as no catch, so the
-fault stands in the pending list until the loop bench starts from stated node voltages as the converter
-decks do.
+With the compensation removed, the loop bench read -40.3 degrees at tt and -41.1 at fast, but at the slow
+corner its operating point did not converge and the run stopped; signoff counts a crash as no catch. The
+cause was the loop bench's operating point, below. With that fixed, `signoff sim` of the patched copy reads
+-40.1 degrees at slow, and the fault's pending row is gone.
 
 ## CI time
 The first clean-clone check took 55 min 51 s on 8 cores, over the 45 minutes aimed at. The transfer bench
@@ -120,7 +120,11 @@ the supply runs only started 20 minutes in. The loop bench under the planted fau
 another 15 minutes before it stopped.
 
 ## Loop bench operating point
-The clean-clone check noted that one loop bench run reached its operating point only through ngspice's
-transient fallback, so a node of the stopped ring may sit unsettled in the .ac. The figures read normally
-(95 to 105 degrees), but the bench should start from stated node voltages as the converter decks do, which
-is also what the planted buffer fault needs at the slow corner.
+The clean-clone check noted that the loop bench reached its operating points only through ngspice's
+transient fallback. Run by parts at the slow corner, the buffer with its stopped ring converged by source
+stepping and the probe ring alone converged at once, but together neither gmin nor source stepping
+converged, and the transient fallback took three minutes and, without the compensation, failed. The probe's
+shifters were still powered from vdd while the probe ring sat unpowered. Now the probe ring and its shifters
+both have supplies that are zero at the operating point and step up at time zero; the probe starts at 8 ns,
+once its stopped pattern has settled, and is measured from 12 ns. Both operating points now converge by
+source stepping (`signoff sim ... loop --corner slow`: 94.6 degrees, as before, with no transient fallback).
