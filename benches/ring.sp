@@ -2,10 +2,14 @@ grey-ring ring frequency, bank words and stopped current
 
 * The ring runs from the input mux and ring buffer at 0.85 V, then at 0.75 V. The tap shifters have a
 * supply source of their own, so their current with the ring stopped is read alone.
+* With the shifters powered, the operating point converges by no method at the slow corner, and the transient
+* fallback fails on the second run. So the shifters' supply is zero at every operating point: the stopped
+* current comes from a DC sweep of that supply up to vdd, each point starting from the last, and in the
+* transient runs the supply rises in the first nanosecond, before start.
 
 * supplies and bias
 vsupply vdd 0 {vdd}
-vshift vdd_shift 0 {vdd}
+vshift vdd_shift 0 dc 0 pwl(0 0 1n {vdd})
 vss vss 0 0
 ibias vdd ibias 10u
 
@@ -99,13 +103,20 @@ cload30 t30 vss 15f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdd vring t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 vshift#branch
-tran 10p 300n 0 40p
+save vdd vdd_shift vring t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 vshift#branch
 
-* shifter current with the ring stopped, before start rises
-meas tran shift_stopped avg i(vshift) from=1n to=2n
+* shifter current with the ring stopped: the shifters' supply swept from zero to vdd, start low
+op
+let supply = v(vdd)
+dc vshift 0 $&supply 0.01
+let last = length(vshift#branch) - 1
+let shift_stopped = vshift#branch[$&last]
+let shift_supply = v(vdd_shift)[$&last]
+print shift_supply
 let stopped_ua = -1e6 * shift_stopped
 echo "stopped_ua = $&stopped_ua"
+
+tran 10p 300n 0 40p
 
 * three laps at 0.85 V, once the buffer has settled
 meas tran vdd_level find v(vdd) at=1n

@@ -117,7 +117,21 @@ cause was the loop bench's operating point, below. With that fixed, `signoff sim
 The first clean-clone check took 55 min 51 s on 8 cores, over the 45 minutes aimed at. The transfer bench
 (about 2400 to 3200 s of CPU a corner under load) and the supply bench (about 1000 to 1300 s) dominate, and
 the supply runs only started 20 minutes in. The loop bench under the planted fault at the slow corner took
-another 15 minutes before it stopped.
+another 15 minutes before it stopped. The clean-clone check of commit bee3d9e, with the fault fixed and the
+transfer bench's five runs at once, took 45 min 0 s: signoff starts benches in the order of the rows, so the
+ring and loop runs began beside fifteen transfer runs, took 9 to 20 minutes instead of 3 to 5, and the
+supply runs only started 18 to 20 minutes in and ended last. The transfer runs now run at a lower priority
+(nice), so that the single-deck benches beside them keep a processor each.
+
+## Ring bench operating point at the slow corner
+The clean-clone check of commit bee3d9e ended SIGNOFF FAIL on the ring bench at the slow corner: after the
+ring buffer got its estimated wire loads, the bench's first operating point converged only through ngspice's
+transient fallback and the second, at 0.75 V, not at all. The tap shifters powered from 1.2 V were the hard
+part: with them unpowered, source stepping converges. The shifters' supply is now zero at every operating
+point and rises in the first nanosecond of each transient run, before start; the stopped current comes from a
+DC sweep of that supply from zero to vdd, each point starting from the last. `signoff sim` of the ring bench
+reads the figures of before at all three corners (72.9, 108.9 and 160.9 MHz; 62 words, no bubble; 0.0064 uA
+stopped at tt).
 
 ## Loop bench operating point
 The clean-clone check noted that the loop bench reached its operating points only through ngspice's
