@@ -22,7 +22,9 @@ yet is listed in ``signoff/pending``.
      - The buffer loop is designed against the ring's measured conductance at every corner, with the pass
        gate dominant and the vring decap sized with the loop.
      - ``loop`` bench at every corner (row phase_margin). The fault ``buffer_uncompensated`` removes the
-       compensation and must read under 50 degrees on the same bench.
+       compensation and must read under 50 degrees on the same bench. The clean-clone check of commit
+       7d7f1e8 read 104.9, 94.6 and 104.0 degrees at tt, slow and fast, and -40.0, -40.1 and -40.6 with the
+       fault.
    * - DR2
      - An .ac analysis sees the ring stopped, with leakage only, and passes a loop that rings when the ring
        runs.

@@ -26,27 +26,27 @@ and brings the lap clock, divided by 8, out to a pin that a frequency counter ca
 ## Results
 
 All figures are from the schematic netlists (no layout is drawn yet), taken from the `signoff run` in
-`make check` of commit dbd4a2a in a clean clone on 2026-12-22. Rows marked pending stand in `signoff/pending`
+`make check` of commit 7d7f1e8 in a clean clone on 2026-12-22. Rows marked pending stand in `signoff/pending`
 with their reason.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Code against the ring's own count, 0.80 V (convert, transfer) | at most 2 codes | 0.06 / 0.58 | 0.17 | 0.11 | met |
-| Sensitivity, 0.75 to 0.85 V (transfer) | at most 350 uV/LSB | 267 | 319 | 253 | met |
-| Smaller rise of the mean code between levels (transfer) | at least 1 code | 182 | 150 | 196 | met |
+| Code against the ring's own count, 0.80 V (convert, transfer) | at most 2 codes | 0.73 / 0.16 | 0.26 | 0.11 | met |
+| Sensitivity, 0.75 to 0.85 V (transfer) | at most 350 uV/LSB | 267 | 321 | 252 | met |
+| Smaller rise of the mean code between levels (transfer) | at least 1 code | 182 | 148.5 | 196 | met |
 | Ring frequency at 0.85 V (ring) | at most 500 MHz | 108.9 | 72.9 | 160.9 | met |
-| Buffer loop phase margin, running-ring load (loop) | at least 50 deg | 105.2 | 95.2 | 104.2 | met |
-| Code shift for vdd 1.08 to 1.32 V, input-referred (supply) | at most 5 mV | 1.60 | 1.33 | 0.69 | met |
-| Test-pin prediction of the code (transfer) | at most 1% | 0.38 | 0.54 | 0.06 | met |
+| Buffer loop phase margin, running-ring load (loop) | at least 50 deg | 104.9 | 94.6 | 104.0 | met |
+| Code shift for vdd 1.08 to 1.32 V, input-referred (supply) | at most 5 mV | 1.19 | 1.36 | 0.70 | met |
+| Test-pin prediction of the code (transfer) | at most 1% | 0.20 | 0.51 | 0.06 | met |
 | Edge spacing, 20 mismatch samples (mc) | at most 0.125 unit | 0.153 | | | pending |
 | Power at 0.80 V (power) | at most 0.8 mW | analog 0.469 | | | pending, logic half |
 | SNDR, model agreement, logic bench and flow rows | | | | | pending, not built |
-| Sensitivity, stretch | at most 200 uV/LSB | 267 | 319 | 253 | stretch, unmet |
+| Sensitivity, stretch | at most 200 uV/LSB | 267 | 321 | 252 | stretch, unmet |
 | Unit delay mismatch, sigma over mean (mc) | stretch | 2.6% | | | printed |
 
 The project's own rows held there too: 62 distinct bank words over a lap with no bubble at every corner,
 6 nA of shifter current with the ring stopped at tt, and twelve valid samples after start. Single samples
-after start differ from the ring's own count by up to 3.1 codes at tt and 1.9 at slow, against a row of one
+after start differ from the ring's own count by up to 3.4 codes at tt and 2.8 at slow, against a row of one
 code (pending); `doc/failures.md` gives the cause, the edge-shift chain's charge on vring at each clk edge.
 
 ## Using it
@@ -59,8 +59,8 @@ Two commands set up and check a fresh machine:
 `make corners` runs the transfer, ring, loop and supply benches at the slow, typical and fast corners,
 `make mc` runs the 20 mismatch samples of the edge-shift chain, and `make testmode` runs the forced-pin
 cases. `.ci/run` installs what the checks use and calls `make check`, which prints `signoff/pending` and its
-own elapsed time at the end. The clean-clone check of commit dbd4a2a took 55 min 51 s on 8 cores, over the
-45 minutes aimed at; the transfer and supply benches take most of it.
+own elapsed time at the end. The clean-clone check of commit 7d7f1e8 took 33 min 43 s on 8 cores, with
+the planted buffer fault caught at every corner (-40.0, -40.1 and -40.6 degrees at tt, slow and fast).
 
 The project needs `signoff`, the sign-off command installed on the design machine, besides ngspice with
 XSPICE, Icarus Verilog, Yosys with its built-in slang reader, and the IHP SG13G2 PDK under `$PDK_ROOT`.
