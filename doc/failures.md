@@ -121,7 +121,9 @@ another 15 minutes before it stopped. The clean-clone check of commit bee3d9e, w
 transfer bench's five runs at once, took 45 min 0 s: signoff starts benches in the order of the rows, so the
 ring and loop runs began beside fifteen transfer runs, took 9 to 20 minutes instead of 3 to 5, and the
 supply runs only started 18 to 20 minutes in and ended last. The transfer runs now run at a lower priority
-(nice), so that the single-deck benches beside them keep a processor each.
+(nice), so that the single-deck benches beside them keep a processor each. The clean-clone check of commit
+7d7f1e8 took 33 min 43 s: the supply runs started 6 to 8 minutes in, the rows took 1741 s and the planted
+fault 224 s.
 
 ## Ring bench operating point at the slow corner
 The clean-clone check of commit bee3d9e ended SIGNOFF FAIL on the ring bench at the slow corner: after the
