@@ -7,11 +7,11 @@ vdd vdd 0 {vdd}
 
 * running ring on an ideal supply, stepped by 10 mV for its conductance
 * The probe and its shifters are unpowered at the operating points (dc 0), so that the operating point holds
-* the buffer and the stopped ring alone. The probe powers up at time zero with start low, and starts at 8 ns,
-* once its stopped pattern has settled at the slow corner (30 stages of about 0.15 ns).
+* the buffer and the stopped ring alone. The probe powers up at time zero with start low, and starts at 12 ns,
+* once its stopped pattern has settled: 31 units take about 9 ns at the slow corner (0.29 ns a unit at 0.8 V).
 vprobe probe_vring 0 dc 0 pwl(0 0.8 {vstep_time} 0.8 {vstep_time+0.2n} 0.81)
 vprobe_vdd probe_vdd 0 dc 0 pwl(0 {vdd} 1 {vdd})
-vprobe_start probe_start 0 pwl(0 0 8n 0 8.1n {vdd})
+vprobe_start probe_start 0 pwl(0 0 12n 0 12.1n {vdd})
 xprobe probe_vring probe_start probe0 probe1 probe2 probe3 probe4 probe5 probe6 probe7 probe8 probe9 probe10 probe11 probe12 probe13 probe14 probe15 probe16 probe17 probe18 probe19 probe20 probe21 probe22 probe23 probe24 probe25 probe26 probe27 probe28 probe29 probe30 0 ring
 
 * tap shifters as the ring's load, t nets at their bank load
@@ -111,12 +111,12 @@ save vprobe#branch probe0
 
 * ring current and conductance, each over the whole laps that fit in its window
 tran 20p 180n
-meas tran first_low when v(probe0)=0.4 rise=1 td=12n
-meas tran second_low when v(probe0)=0.4 rise=2 td=12n
+meas tran first_low when v(probe0)=0.4 rise=1 td=16n
+meas tran second_low when v(probe0)=0.4 rise=2 td=16n
 let laps = floor((75n-first_low)/(second_low-first_low))
 let lap_count = laps+1
-meas tran lap_start_low when v(probe0)=0.4 rise=1 td=12n
-meas tran lap_end_low when v(probe0)=0.4 rise=$&lap_count td=12n
+meas tran lap_start_low when v(probe0)=0.4 rise=1 td=16n
+meas tran lap_end_low when v(probe0)=0.4 rise=$&lap_count td=16n
 meas tran charge_low integ vprobe#branch from=$&lap_start_low to=$&lap_end_low
 meas tran lap_start_high when v(probe0)=0.4 rise=1 td=95n
 meas tran lap_end_high when v(probe0)=0.4 rise=$&lap_count td=95n

@@ -108,13 +108,21 @@ save vdd vdd_shift vring t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t
 * shifter current with the ring stopped: the shifters' supply swept from zero to vdd, start low
 op
 let supply = v(vdd)
-dc vshift 0 $&supply 0.01
+set supply_level = $&supply
+dc vshift 0 $supply_level 0.01
 let last = length(vshift#branch) - 1
 let shift_stopped = vshift#branch[$&last]
 let shift_supply = v(vdd_shift)[$&last]
 print shift_supply
+* The figure is printed only if the sweep reached vdd. It is the settled current: a transient run that powers
+* the shifters up at time zero read 0.30 uA at tt 20 to 40 ns in and 0.16 uA 60 to 100 ns in, as nodes that
+* only leakage charges settle.
 let stopped_ua = -1e6 * shift_stopped
-echo "stopped_ua = $&stopped_ua"
+if abs(shift_supply - $supply_level) < 1e-3
+  echo "stopped_ua = $&stopped_ua"
+else
+  echo "the shifter supply sweep ended at $&shift_supply V, not at vdd"
+end
 
 tran 10p 300n 0 40p
 

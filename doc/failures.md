@@ -141,6 +141,6 @@ transient fallback. Run by parts at the slow corner, the buffer with its stopped
 stepping and the probe ring alone converged at once, but together neither gmin nor source stepping
 converged, and the transient fallback took three minutes and, without the compensation, failed. The probe's
 shifters were still powered from vdd while the probe ring sat unpowered. Now the probe ring and its shifters
-both have supplies that are zero at the operating point and step up at time zero; the probe starts at 8 ns,
-once its stopped pattern has settled, and is measured from 12 ns. Both operating points now converge by
+both have supplies that are zero at the operating point and step up at time zero; the probe starts at 12 ns,
+once its stopped pattern has settled (about 9 ns at slow), and is measured from 16 ns. Both operating points converge by
 source stepping (`signoff sim ... loop --corner slow`: 94.6 degrees, as before, with no transient fallback).
