@@ -60,7 +60,9 @@ Two commands set up and check a fresh machine:
 `make mc` runs the 20 mismatch samples of the edge-shift chain, and `make testmode` runs the forced-pin
 cases. `.ci/run` installs what the checks use and calls `make check`, which prints `signoff/pending` and its
 own elapsed time at the end. The clean-clone check of commit 7d7f1e8 took 33 min 43 s on 8 cores, with
-the planted buffer fault caught at every corner (-40.0, -40.1 and -40.6 degrees at tt, slow and fast).
+the planted buffer fault caught at every corner (-40.0, -40.1 and -40.6 degrees at tt, slow and fast). That
+of commit 030c06b, whose loop probe starts 4 ns later, took 37 min 14 s and read the same row figures to the
+digits shown in the table.
 
 The project needs `signoff`, the sign-off command installed on the design machine, besides ngspice with
 XSPICE, Icarus Verilog, Yosys with its built-in slang reader, and the IHP SG13G2 PDK under `$PDK_ROOT`.

@@ -123,7 +123,7 @@ ring and loop runs began beside fifteen transfer runs, took 9 to 20 minutes inst
 supply runs only started 18 to 20 minutes in and ended last. The transfer runs now run at a lower priority
 (nice), so that the single-deck benches beside them keep a processor each. The clean-clone check of commit
 7d7f1e8 took 33 min 43 s: the supply runs started 6 to 8 minutes in, the rows took 1741 s and the planted
-fault 224 s.
+fault 224 s. That of commit 030c06b took 37 min 14 s (rows 1944 s, fault 233 s).
 
 ## Ring bench operating point at the slow corner
 The clean-clone check of commit bee3d9e ended SIGNOFF FAIL on the ring bench at the slow corner: after the
