@@ -1,52 +1,75 @@
 grey-ring edge-shift chain and unit delay under mismatch
 
-* supplies
+* The ring, the chain and their shifters run on vring from the real input mux and ring buffer at 0.80 V.
+* The shifters' supply is zero at the operating point and rises in the first nanosecond, which lets the
+* operating point converge (as in the ring bench). Until start the bench sink holds the ring's running
+* current on vring, and the first clk edge comes once the loop has settled.
+
+.param clk_ns = 120
+.csparam clk_time = {clk_ns * 1e-9}
+.csparam stop = {clk_ns * 1e-9 + 12e-9}
+.csparam lap_from = {clk_ns * 1e-9 - 30e-9}
+
+* supplies and bias
 vdd vdd 0 {vdd}
+vshift vdd_shift 0 dc 0 pwl(0 0 1n {vdd})
 vss vss 0 0
-* the ring supply is set by the bench at the mid-range input
-vring vring 0 0.80
+ibias vdd ibias 10u
+
+* input at 0.80 V behind 10 kOhm, test pin low
+vsense sense_source 0 0.80
+rsense sense_source vsense 10k
+vforce force_source 0 0.80
+rforce force_source vforce 10k
+rtest test vss 1k
+xmux vsense vforce test vin vdd vss input_mux
+xbuffer vin vring ibias vdd vss ring_buffer
+
+* ring current held by the bench until start, as in the converter decks
+.param isink_slow = 38u
+.param isink_typ = 65u
+.param isink_fast = 109u
+bsink vring vss i = (temper < 0 ? {isink_slow} : (temper > 100 ? {isink_fast} : {isink_typ})) * max(v(vring), 0) / 0.8 * 0.5 * (1 - tanh((v(start) - 0.6) / 0.03))
 
 * start and clk through real source impedances, clk with 100 ps edges
-* The first clk edge comes right after start, because the ring and the chain share only ideal supplies
-* and the ring's unit delay is read from the lap that follows.
-vstart start_source 0 pwl(0 0 0.3n 0 0.4n {vdd})
+vstart start_source 0 pwl(0 0 2n 0 2.1n {vdd})
 rstart start_source start 1k
-vclk clk_source 0 pwl(0 0 1.5n 0 1.6n {vdd})
+vclk clk_source 0 pwl(0 0 {clk_ns*1e-9} 0 {clk_ns*1e-9+0.1n} {vdd})
 rclk clk_source clk 200
 
 * ring and its tap shifters, t nets at their bank load
 xring vring start tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 vss ring
-xshift0 tap0 tap1 t0 start vring vdd vss level_shifter
-xshift1 tap1 tap2 t1 start vring vdd vss level_shifter
-xshift2 tap2 tap3 t2 start vring vdd vss level_shifter
-xshift3 tap3 tap4 t3 start vring vdd vss level_shifter
-xshift4 tap4 tap5 t4 start vring vdd vss level_shifter
-xshift5 tap5 tap6 t5 start vring vdd vss level_shifter
-xshift6 tap6 tap7 t6 start vring vdd vss level_shifter
-xshift7 tap7 tap8 t7 start vring vdd vss level_shifter
-xshift8 tap8 tap9 t8 start vring vdd vss level_shifter
-xshift9 tap9 tap10 t9 start vring vdd vss level_shifter
-xshift10 tap10 tap11 t10 start vring vdd vss level_shifter
-xshift11 tap11 tap12 t11 start vring vdd vss level_shifter
-xshift12 tap12 tap13 t12 start vring vdd vss level_shifter
-xshift13 tap13 tap14 t13 start vring vdd vss level_shifter
-xshift14 tap14 tap15 t14 start vring vdd vss level_shifter
-xshift15 tap15 tap16 t15 start vring vdd vss level_shifter
-xshift16 tap16 tap17 t16 start vring vdd vss level_shifter
-xshift17 tap17 tap18 t17 start vring vdd vss level_shifter
-xshift18 tap18 tap19 t18 start vring vdd vss level_shifter
-xshift19 tap19 tap20 t19 start vring vdd vss level_shifter
-xshift20 tap20 tap21 t20 start vring vdd vss level_shifter
-xshift21 tap21 tap22 t21 start vring vdd vss level_shifter
-xshift22 tap22 tap23 t22 start vring vdd vss level_shifter
-xshift23 tap23 tap24 t23 start vring vdd vss level_shifter
-xshift24 tap24 tap25 t24 start vring vdd vss level_shifter
-xshift25 tap25 tap26 t25 start vring vdd vss level_shifter
-xshift26 tap26 tap27 t26 start vring vdd vss level_shifter
-xshift27 tap27 tap28 t27 start vring vdd vss level_shifter
-xshift28 tap28 tap29 t28 start vring vdd vss level_shifter
-xshift29 tap29 tap30 t29 start vring vdd vss level_shifter
-xshift30 tap30 tap0 t30 start vring vdd vss level_shifter
+xshift0 tap0 tap1 t0 start vring vdd_shift vss level_shifter
+xshift1 tap1 tap2 t1 start vring vdd_shift vss level_shifter
+xshift2 tap2 tap3 t2 start vring vdd_shift vss level_shifter
+xshift3 tap3 tap4 t3 start vring vdd_shift vss level_shifter
+xshift4 tap4 tap5 t4 start vring vdd_shift vss level_shifter
+xshift5 tap5 tap6 t5 start vring vdd_shift vss level_shifter
+xshift6 tap6 tap7 t6 start vring vdd_shift vss level_shifter
+xshift7 tap7 tap8 t7 start vring vdd_shift vss level_shifter
+xshift8 tap8 tap9 t8 start vring vdd_shift vss level_shifter
+xshift9 tap9 tap10 t9 start vring vdd_shift vss level_shifter
+xshift10 tap10 tap11 t10 start vring vdd_shift vss level_shifter
+xshift11 tap11 tap12 t11 start vring vdd_shift vss level_shifter
+xshift12 tap12 tap13 t12 start vring vdd_shift vss level_shifter
+xshift13 tap13 tap14 t13 start vring vdd_shift vss level_shifter
+xshift14 tap14 tap15 t14 start vring vdd_shift vss level_shifter
+xshift15 tap15 tap16 t15 start vring vdd_shift vss level_shifter
+xshift16 tap16 tap17 t16 start vring vdd_shift vss level_shifter
+xshift17 tap17 tap18 t17 start vring vdd_shift vss level_shifter
+xshift18 tap18 tap19 t18 start vring vdd_shift vss level_shifter
+xshift19 tap19 tap20 t19 start vring vdd_shift vss level_shifter
+xshift20 tap20 tap21 t20 start vring vdd_shift vss level_shifter
+xshift21 tap21 tap22 t21 start vring vdd_shift vss level_shifter
+xshift22 tap22 tap23 t22 start vring vdd_shift vss level_shifter
+xshift23 tap23 tap24 t23 start vring vdd_shift vss level_shifter
+xshift24 tap24 tap25 t24 start vring vdd_shift vss level_shifter
+xshift25 tap25 tap26 t25 start vring vdd_shift vss level_shifter
+xshift26 tap26 tap27 t26 start vring vdd_shift vss level_shifter
+xshift27 tap27 tap28 t27 start vring vdd_shift vss level_shifter
+xshift28 tap28 tap29 t28 start vring vdd_shift vss level_shifter
+xshift29 tap29 tap30 t29 start vring vdd_shift vss level_shifter
+xshift30 tap30 tap0 t30 start vring vdd_shift vss level_shifter
 ct0 t0 0 15f
 ct1 t1 0 15f
 ct2 t2 0 15f
@@ -81,10 +104,10 @@ ct30 t30 0 15f
 
 * edge-shift chain and ck shifters, ck nets at a bank's 31 clock pins
 xchain clk vring a0 a1 a2 a3 b0 b1 b2 b3 vss edge_chain
-xck0 a0 b0 ck0 start vring vdd vss level_shifter fingers=6 drive=2
-xck1 a1 b1 ck1 start vring vdd vss level_shifter fingers=6 drive=2
-xck2 a2 b2 ck2 start vring vdd vss level_shifter fingers=6 drive=2
-xck3 a3 b3 ck3 start vring vdd vss level_shifter fingers=6 drive=2
+xck0 a0 b0 ck0 start vring vdd_shift vss level_shifter fingers=6 drive=2
+xck1 a1 b1 ck1 start vring vdd_shift vss level_shifter fingers=6 drive=2
+xck2 a2 b2 ck2 start vring vdd_shift vss level_shifter fingers=6 drive=2
+xck3 a3 b3 ck3 start vring vdd_shift vss level_shifter fingers=6 drive=2
 cck0 ck0 0 120f
 cck1 ck1 0 120f
 cck2 ck2 0 120f
@@ -92,13 +115,12 @@ cck3 ck3 0 120f
 
 .control
 set num_threads=1
-save vdd tap0 tap15 tap16 ck0 ck1 ck2 ck3
-* 30 ns holds the start lap and one full period at the slow corner (55 MHz)
-tran 10p 30n 0 40p
+save vdd vring tap0 tap15 tap16 ck0 ck1 ck2 ck3
+tran 10p $&stop 0 40p
 
-* unit delay from one full period of tap0 after the start edge has gone round once
-meas tran period_start when v(tap0)=0.4 rise=1
-meas tran period_end when v(tap0)=0.4 rise=2
+* unit delay from a lap of the ring just before the clk edge
+meas tran period_start when v(tap0)=0.4 rise=1 td=$&lap_from
+meas tran period_end when v(tap0)=0.4 rise=2 td=$&lap_from
 let unit_delay = (period_end-period_start)/62
 
 * one unit of the ring, tap15 to tap16, both transitions within that period
@@ -111,10 +133,13 @@ let unit_delay_ps = 1e12*(down-up+rise-fall)/2
 * ck rising edges after clk rises, in unit delays from ck0, against their quarters
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level/2
-meas tran ck0_rise when v(ck0)=$&half rise=1 td=1.5n
-meas tran ck1_rise when v(ck1)=$&half rise=1 td=1.5n
-meas tran ck2_rise when v(ck2)=$&half rise=1 td=1.5n
-meas tran ck3_rise when v(ck3)=$&half rise=1 td=1.5n
+meas tran ck0_rise when v(ck0)=$&half rise=1 td=$&clk_time
+meas tran ck1_rise when v(ck1)=$&half rise=1 td=$&clk_time
+meas tran ck2_rise when v(ck2)=$&half rise=1 td=$&clk_time
+meas tran ck3_rise when v(ck3)=$&half rise=1 td=$&clk_time
+meas tran vring_low min v(vring) from=$&ck0_rise to=$&ck3_rise
+meas tran vring_high max v(vring) from=$&ck0_rise to=$&ck3_rise
+let window_move_mv = 1e3*(vring_high-vring_low)
 let offset1 = (ck1_rise-ck0_rise)/unit_delay-0.25
 let error1 = abs(offset1-floor(offset1+0.5))
 let offset2 = (ck2_rise-ck0_rise)/unit_delay-0.5
@@ -124,7 +149,7 @@ let error3 = abs(offset3-floor(offset3+0.5))
 let larger = (error1+error2+abs(error1-error2))/2
 let edge_error = (larger+error3+abs(larger-error3))/2
 let ring_freq_mhz = 1e-6/(62*unit_delay)
-print offset1 offset2 offset3 ring_freq_mhz
+print offset1 offset2 offset3 ring_freq_mhz window_move_mv
 print unit_delay_ps edge_error
 .endc
 

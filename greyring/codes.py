@@ -21,6 +21,8 @@ class Sample:
     ring_count: float  # unit delays that the ring ran between each bank's two edges, summed over the banks
     opens: float       # earliest bank edge of the sample's window
     length: float      # clk period
+    bank_times: tuple = ()   # each bank's edge that closes the window
+    bank_phases: tuple = ()  # the ring's phase in unit delays at those edges
 
 
 def ring_phase(time, taps, level):
@@ -79,12 +81,42 @@ def samples(time, clk, cks, taps, level, bits, valid, vdd):
             continue
         try:
             units = sum(float(phase(stop) - phase(start)) for start, stop in windows)
+            closing = tuple(float(phase(stop)) for _, stop in windows)
         except BadDump:
             continue
         found.append(Sample(edges[number], word(levels, index), bool(flag[index]),
                             units,
-                            min(start for start, _ in windows), period))
+                            min(start for start, _ in windows), period,
+                            tuple(stop for _, stop in windows), closing))
     return found
+
+
+def spacing_error(chosen):
+    """Largest distance, in unit delays, of a bank's sampling instant from its quarter after bank 0,
+    read from the ring's own phase at each bank edge and taken modulo one unit."""
+    if not chosen:
+        raise BadDump("no sample to read the bank spacing from")
+    worst = 0.0
+    for sample in chosen:
+        if len(sample.bank_phases) != 4:
+            raise BadDump("a sample lacks the ring's phase at its four bank edges")
+        for bank in range(1, 4):
+            offset = sample.bank_phases[bank] - sample.bank_phases[0] - bank / 4
+            worst = max(worst, abs(offset - np.floor(offset + 0.5)))
+    return worst
+
+
+def window_move(time, wave, chosen):
+    """Largest swing of a wave between the first and last bank edge of a sample."""
+    if not chosen:
+        raise BadDump("no sample to read the window from")
+    worst = 0.0
+    for sample in chosen:
+        first, last = min(sample.bank_times), max(sample.bank_times)
+        span = (time >= first) & (time <= last)
+        inside = np.concatenate([np.interp([first, last], time, wave), wave[span]])
+        worst = max(worst, float(np.ptp(inside)))
+    return worst
 
 
 def _next_edge(bank, after, before):

@@ -46,8 +46,11 @@ def figures(dump, found, vdd):
         raise BadDump(f"start rose {len(started)} times")
     quiet, chosen = steady(dump, found, started[0])
     first = [sample for sample in found if sample.opens > started[0] and sample.valid][:STARTUP]
+    calm = [sample for sample in found if sample.valid and sample.edge >= quiet.edge]
     return quiet.edge, {
         "code_error": codes.code_error(chosen),
+        "spacing_units": codes.spacing_error(calm),
+        "window_move_mv": codes.window_move(dump["time"], dump["v(vring)"], calm) * 1e3,
         "mean_code": codes.mean_code(chosen),
         "settle_ns": (quiet.opens - started[0]) * 1e9,
         "startup_error": codes.worst_sample_error(first),

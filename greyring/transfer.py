@@ -84,8 +84,11 @@ def main():
     levels = [0.75, 0.80, 0.85]
     means = [results[f"normal_{round(level * 100):03d}"]["mean_code"] for level in levels]
     pairs = [(results["test_075"]["test_hz"], means[0]), (results["test_085"]["test_hz"], means[2])]
+    normal = [results[f"normal_{round(level * 100):03d}"] for level in levels]
     figures = {
         "code_error": results["normal_080"]["code_error"],
+        "spacing_units": max(run["spacing_units"] for run in normal),
+        "window_move_mv": max(run["window_move_mv"] for run in normal),
         "sensitivity_uv": codes.sensitivity_uv(levels, means),
         "min_step": codes.min_step(levels, means),
         "testmode_error_pct": codes.testmode_error_pct(pairs, PERIOD),

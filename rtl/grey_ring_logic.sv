@@ -19,6 +19,7 @@ module grey_ring_logic (
 
     localparam logic [30:0] STOPPED_WORD = 31'h5555_5555;
     localparam int unsigned MAX_LAPS = 21;
+    localparam int unsigned HOLD_SAMPLES = 3;
 
     // Reset synchronizer
     // Every register, in every clock domain, uses this reset. The ring domain is stopped when it
@@ -158,15 +159,15 @@ module grey_ring_logic (
     end
 
     // Fill count
-    // The first two differences after start use a sample taken as the ring launched, so valid
-    // waits for the third.
-    logic [1:0] fill;
+    // The first two differences after start use a sample taken as the ring launched, and the buffer
+    // takes up the ring's current over the next few samples, so valid waits for HOLD_SAMPLES clk edges.
+    logic [3:0] fill;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n)
             fill <= '0;
-        else if (start && fill != 2'd3)
-            fill <= fill + 2'd1;
+        else if (start && fill != 4'(HOLD_SAMPLES))
+            fill <= fill + 4'd1;
     end
 
     // Output registers
@@ -176,7 +177,7 @@ module grey_ring_logic (
             valid <= 1'b0;
         end else begin
             code  <= code_next;
-            valid <= fill[1] && in_range;
+            valid <= fill == 4'(HOLD_SAMPLES) && in_range;
         end
     end
 

@@ -54,34 +54,34 @@ xreplica_b3 x4 b3 vring vss chain_unit
 * see beyond the ck shifter's own, and where no stage follows (e4, a0, a1, b1, a3, b3) a held load stands in
 * for the next unit's input, so that no dummy stage switches on vring. NMOS gates alone ran slow against the
 * ring at the fast corner and MIM alone at the slow corner (MIM is 10% high there), hence the blend.
-xload_e0 vss e0 vss vss sg13_lv_nmos w=86.4u l=0.13u ng=36 ad=16.416p as=17.136p pd=100.08u ps=105.48u
-xload_e1 vss e1 vss vss sg13_lv_nmos w=86.4u l=0.13u ng=36 ad=16.416p as=17.136p pd=100.08u ps=105.48u
-xload_e2 vss e2 vss vss sg13_lv_nmos w=86.4u l=0.13u ng=36 ad=16.416p as=17.136p pd=100.08u ps=105.48u
-xload_e3 vss e3 vss vss sg13_lv_nmos w=86.4u l=0.13u ng=36 ad=16.416p as=17.136p pd=100.08u ps=105.48u
-xload_e4 vss e4 vss vss sg13_lv_nmos w=112.8u l=0.13u ng=47 ad=21.792p as=21.792p pd=133.36u ps=133.36u
-xload_a0 vss a0 vss vss sg13_lv_nmos w=55.2u l=0.13u ng=23 ad=10.848p as=10.848p pd=66.64u ps=66.64u
-xload_b0 vss b0 vss vss sg13_lv_nmos w=28.8u l=0.13u ng=12 ad=5.472p as=6.192p pd=33.36u ps=38.76u
-xload_a1 vss a1 vss vss sg13_lv_nmos w=55.2u l=0.13u ng=23 ad=10.848p as=10.848p pd=66.64u ps=66.64u
-xload_b1 vss b1 vss vss sg13_lv_nmos w=55.2u l=0.13u ng=23 ad=10.848p as=10.848p pd=66.64u ps=66.64u
-xload_a2 vss a2 vss vss sg13_lv_nmos w=28.8u l=0.13u ng=12 ad=5.472p as=6.192p pd=33.36u ps=38.76u
-xload_b2 vss b2 vss vss sg13_lv_nmos w=28.8u l=0.13u ng=12 ad=5.472p as=6.192p pd=33.36u ps=38.76u
-xload_a3 vss a3 vss vss sg13_lv_nmos w=55.2u l=0.13u ng=23 ad=10.848p as=10.848p pd=66.64u ps=66.64u
-xload_b3 vss b3 vss vss sg13_lv_nmos w=55.2u l=0.13u ng=23 ad=10.848p as=10.848p pd=66.64u ps=66.64u
-xload_x4 vss x4 vss vss sg13_lv_nmos w=40.8u l=0.13u ng=17 ad=8.112p as=8.112p pd=49.96u ps=49.96u
-xmim_e0 e0 vss cap_cmim w=2.26u l=2.26u
-xmim_e1 e1 vss cap_cmim w=2.26u l=2.26u
-xmim_e2 e2 vss cap_cmim w=2.26u l=2.26u
-xmim_e3 e3 vss cap_cmim w=2.26u l=2.26u
-xmim_e4 e4 vss cap_cmim w=2.26u l=2.26u
-xmim_a0 a0 vss cap_cmim w=3.92u l=3.92u
-xmim_b0 b0 vss cap_cmim w=3.92u l=3.92u
-xmim_a1 a1 vss cap_cmim w=3.92u l=3.92u
-xmim_b1 b1 vss cap_cmim w=3.92u l=3.92u
-xmim_a2 a2 vss cap_cmim w=3.92u l=3.92u
-xmim_b2 b2 vss cap_cmim w=3.92u l=3.92u
-xmim_a3 a3 vss cap_cmim w=3.92u l=3.92u
-xmim_b3 b3 vss cap_cmim w=3.92u l=3.92u
-xmim_x4 x4 vss cap_cmim w=5.34u l=5.34u
+xload_e0 vss e0 vss vss sg13_lv_nmos w=67.2u l=0.13u ng=28 ad=12.768p as=13.488p pd=77.84u ps=83.24u
+xload_e1 vss e1 vss vss sg13_lv_nmos w=67.2u l=0.13u ng=28 ad=12.768p as=13.488p pd=77.84u ps=83.24u
+xload_e2 vss e2 vss vss sg13_lv_nmos w=67.2u l=0.13u ng=28 ad=12.768p as=13.488p pd=77.84u ps=83.24u
+xload_e3 vss e3 vss vss sg13_lv_nmos w=67.2u l=0.13u ng=28 ad=12.768p as=13.488p pd=77.84u ps=83.24u
+xload_e4 vss e4 vss vss sg13_lv_nmos w=86.4u l=0.13u ng=36 ad=16.416p as=17.136p pd=100.08u ps=105.48u
+xload_a0 vss a0 vss vss sg13_lv_nmos w=40.8u l=0.13u ng=17 ad=8.112p as=8.112p pd=49.96u ps=49.96u
+xload_b0 vss b0 vss vss sg13_lv_nmos w=21.6u l=0.13u ng=9 ad=4.464p as=4.464p pd=27.72u ps=27.72u
+xload_a1 vss a1 vss vss sg13_lv_nmos w=40.8u l=0.13u ng=17 ad=8.112p as=8.112p pd=49.96u ps=49.96u
+xload_b1 vss b1 vss vss sg13_lv_nmos w=40.8u l=0.13u ng=17 ad=8.112p as=8.112p pd=49.96u ps=49.96u
+xload_a2 vss a2 vss vss sg13_lv_nmos w=21.6u l=0.13u ng=9 ad=4.464p as=4.464p pd=27.72u ps=27.72u
+xload_b2 vss b2 vss vss sg13_lv_nmos w=21.6u l=0.13u ng=9 ad=4.464p as=4.464p pd=27.72u ps=27.72u
+xload_a3 vss a3 vss vss sg13_lv_nmos w=40.8u l=0.13u ng=17 ad=8.112p as=8.112p pd=49.96u ps=49.96u
+xload_b3 vss b3 vss vss sg13_lv_nmos w=40.8u l=0.13u ng=17 ad=8.112p as=8.112p pd=49.96u ps=49.96u
+xload_x4 vss x4 vss vss sg13_lv_nmos w=38.4u l=0.13u ng=16 ad=7.296p as=8.016p pd=44.48u ps=49.88u
+xmim_e0 e0 vss cap_cmim w=1.99u l=1.99u
+xmim_e1 e1 vss cap_cmim w=1.99u l=1.99u
+xmim_e2 e2 vss cap_cmim w=1.99u l=1.99u
+xmim_e3 e3 vss cap_cmim w=1.99u l=1.99u
+xmim_e4 e4 vss cap_cmim w=1.99u l=1.99u
+xmim_a0 a0 vss cap_cmim w=3.33u l=3.33u
+xmim_b0 b0 vss cap_cmim w=3.33u l=3.33u
+xmim_a1 a1 vss cap_cmim w=3.33u l=3.33u
+xmim_b1 b1 vss cap_cmim w=3.33u l=3.33u
+xmim_a2 a2 vss cap_cmim w=3.33u l=3.33u
+xmim_b2 b2 vss cap_cmim w=3.33u l=3.33u
+xmim_a3 a3 vss cap_cmim w=3.33u l=3.33u
+xmim_b3 b3 vss cap_cmim w=3.33u l=3.33u
+xmim_x4 x4 vss cap_cmim w=5.18u l=5.18u
 
 * estimated wire loads, six taps' worth
 cwire_e0 e0 vss 12f

@@ -119,3 +119,33 @@ def test_a_ring_that_never_ran_fails():
     dump = synthetic.run(start=500e-9)
     with pytest.raises(BadDump):
         found_in(dump)
+
+
+def test_spacing_of_quarter_banks_is_small():
+    found = codes.counted(found_in(synthetic.run(frequency=150e6, ramp=0)), 4)
+    assert codes.spacing_error(found) < 0.01
+
+
+@pytest.mark.parametrize("offsets, expected", [((0, 0.25, 0.6, 0.75), 0.1), ((0, 0.25, 0.5, 0.6), 0.15),
+                                               ((0.1, 0.25, 0.5, 0.75), 0.1), ((0, 1.25, 0.5, 0.75), 0.0)])
+def test_spacing_reads_the_worst_bank_modulo_one_unit(offsets, expected):
+    found = codes.counted(found_in(synthetic.run(frequency=150e6, ramp=0, offsets=offsets)), 4)
+    assert codes.spacing_error(found) == pytest.approx(expected, abs=0.01)
+
+
+def test_spacing_needs_four_bank_phases():
+    sample = codes.Sample(1e-6, 10, True, 10.0, 0.96e-6, 40e-9, (1, 2, 3), (0.0, 0.25, 0.5))
+    with pytest.raises(BadDump):
+        codes.spacing_error([sample])
+    with pytest.raises(BadDump):
+        codes.spacing_error([])
+
+
+def test_window_move_sees_only_the_window():
+    time = np.linspace(0, 10e-9, 1001)
+    wave = np.where((time > 4e-9) & (time < 5e-9), 0.7, 0.8)
+    inside = codes.Sample(8e-9, 0, True, 0.0, 3e-9, 40e-9, (3e-9, 4.5e-9, 5.5e-9, 6e-9), (0, 0, 0, 0))
+    outside = codes.Sample(8e-9, 0, True, 0.0, 6e-9, 40e-9, (6e-9, 7e-9, 8e-9, 9e-9), (0, 0, 0, 0))
+    assert codes.window_move(time, wave, [outside]) == pytest.approx(0.0)
+    assert codes.window_move(time, wave, [inside, outside]) == pytest.approx(0.1, abs=1e-3)
+    assert codes.window_move(time, wave, [outside, inside]) == pytest.approx(0.1, abs=1e-3)
