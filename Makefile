@@ -5,7 +5,9 @@ SIGNOFF := signoff
 JOBS ?= 8
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: typ corners mc testmode logic-build synth test check clean
+.PHONY: typ corners crossings mc testmode logic-build synth test check clean
+
+include layout/layout.mk
 
 build/logic.vvp: $(RTL)
 	mkdir -p build
@@ -18,33 +20,49 @@ synth: $(RTL)
 	cat build/synth_stat.txt
 
 # whole converter at 0.80 V, typical
-typ: build/logic.vvp
+typ: build/logic.vvp layout
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt --out build/typ -j 1
 
-corners: build/logic.vvp
+corners: build/logic.vvp layout
 	for corner in slow tt fast; do \
-	  for bench in transfer ring loop supply; do \
+	  for bench in transfer ring words loop supply; do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --out build/corners/$$corner/$$bench -j 3 || exit 1; \
 	  done; \
 	done
 
-mc: build/logic.vvp
+# each block's shortest bench at the crossings of benches/crossings.toml, outside CI
+crossings: build/logic.vvp layout
+	failed=0; \
+	for corner in slow_hot fast_cold slow_high_supply fast_low_supply slow_cap_bcs fast_cap_wcs; do \
+	  for bench in loop words; do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner/$$bench || failed=1; \
+	  done; \
+	  $(SIGNOFF) sim benches/crossings.toml mc --corner $$corner --samples 0 --out build/crossings/$$corner/mc || failed=1; \
+	done; \
+	exit $$failed
+
+mc: build/logic.vvp layout
 	$(SIGNOFF) sim $(CONFIG) mc --corner tt --samples 20 --out build/mc -j $(JOBS)
 
 # the transfer bench holds the forced-pin runs at 0.75 and 0.85 V
-testmode: build/logic.vvp
+testmode: build/logic.vvp layout
 	$(SIGNOFF) sim $(CONFIG) transfer --corner tt --out build/testmode -j 1
 
 test:
 	python3 -m pytest -q tests
 
-check: build/logic.vvp
+check: build/logic.vvp layout
 	@start=$$(date +%s); \
 	python3 -m pytest -q tests; tests=$$?; \
+	( $(SIGNOFF) run signoff/ring.toml -j 1 > build/ring_signoff.log 2>&1; echo $$? > build/ring_signoff.status ) & \
+	( $(SIGNOFF) run signoff/edge_chain.toml -j 1 > build/edge_chain_signoff.log 2>&1; echo $$? > build/edge_chain_signoff.status ) & \
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS); signoff=$$?; \
+	wait; \
+	echo "--- signoff/ring.toml"; cat build/ring_signoff.log; ring=$$(cat build/ring_signoff.status); \
+	echo "--- signoff/edge_chain.toml"; cat build/edge_chain_signoff.log; chain=$$(cat build/edge_chain_signoff.status); \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	echo "check took $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
-	test $$tests -eq 0 -a $$signoff -eq 0
+	test $$tests -eq 0 -a $$ring -eq 0 -a $$chain -eq 0 -a $$signoff -eq 0
 
 clean:
 	rm -rf build

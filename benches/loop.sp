@@ -105,6 +105,11 @@ iinject 0 xbuffer.sense dc 0 ac 0
 * stopped pattern of the buffer's ring, even taps high
 .nodeset v(tap0)=0.8 v(tap1)=0 v(tap2)=0.8 v(tap3)=0 v(tap4)=0.8 v(tap5)=0 v(tap6)=0.8 v(tap7)=0 v(tap8)=0.8 v(tap9)=0 v(tap10)=0.8 v(tap11)=0 v(tap12)=0.8 v(tap13)=0 v(tap14)=0.8 v(tap15)=0 v(tap16)=0.8 v(tap17)=0 v(tap18)=0.8 v(tap19)=0 v(tap20)=0.8 v(tap21)=0 v(tap22)=0.8 v(tap23)=0 v(tap24)=0.8 v(tap25)=0 v(tap26)=0.8 v(tap27)=0 v(tap28)=0.8 v(tap29)=0 v(tap30)=0.8 v(vring)=0.8
 
+* operating point iterations
+* With the decap's MOS devices on vring, source stepping at slow ran out of iterations and the operating
+* points fell back to ngspice's transient solution. More iterations a step keep all of them on source stepping.
+.option itl1=300 itl2=200
+
 .control
 set num_threads=1
 save vprobe#branch probe0
@@ -130,11 +135,16 @@ let ring_conductance_us = conductance*1e6
 print ring_freq_mhz ring_current_ua ring_conductance_us
 let load_resistance = 1/conductance
 let load_level = 0.8-current_low/conductance
+set load_resistance = $&load_resistance
+set load_level = $&load_level
 
 * loop gain with the ring's current and conductance on vring
 save all
-alter rload = $&load_resistance
-alter vload dc = $&load_level
+alter rload = $load_resistance
+alter vload dc = $load_level
+op
+let vring_offset_mv = 1000*(v(vring)-v(vin))
+print vring_offset_mv
 alter vinject acmag=1
 alter iinject acmag=0
 ac dec 20 10 1g
@@ -156,9 +166,23 @@ let crossover_mhz = crossover/1e6
 let loop_tau_ns = 1e9/(2*pi*crossover)
 print dc_gain_db crossover_mhz phase_margin_deg loop_tau_ns
 
+* OTA gain from sense to the pass gate, and its pole there
+* The pole is read as the single pole that gives the OTA's phase lag at the crossover.
+let ota = {$voltage_run}.v(xbuffer.gate)/{$voltage_run}.v(xbuffer.sense)
+let ota_db = db(ota)
+let ota_lag = -180/pi*cph(ota)
+meas ac ota_gain_db find ota_db at=1e4
+meas ac ota_lag_deg find ota_lag at=$&crossover
+let ota_pole_ratio = 1/tan(ota_lag_deg*pi/180)
+let ota_pole_mhz = crossover_mhz*ota_pole_ratio
+print ota_gain_db ota_pole_mhz ota_pole_ratio
+
 * loop gain with the stopped ring alone
 alter rload = 1e12
 alter vload dc = 0
+op
+let vring_offset_noload_mv = 1000*(v(vring)-v(vin))
+print vring_offset_noload_mv
 alter vinject acmag=1
 alter iinject acmag=0
 ac dec 20 10 1g
@@ -175,7 +199,8 @@ let loop_phase = 180/pi*cph(loop)
 meas ac crossover_noload when loop_db=0
 meas ac phase_noload find loop_phase at=$&crossover_noload
 let phase_margin_noload_deg = 180+phase_noload
-print phase_margin_noload_deg
+let crossover_noload_mhz = crossover_noload/1e6
+print crossover_noload_mhz phase_margin_noload_deg
 .endc
 
 .end

@@ -104,10 +104,10 @@ ct30 t30 0 15f
 
 * edge-shift chain and ck shifters, ck nets at a bank's 31 clock pins
 xchain clk vring a0 a1 a2 a3 b0 b1 b2 b3 vss edge_chain
-xck0 a0 b0 ck0 start vring vdd_shift vss level_shifter fingers=6 drive=2
-xck1 a1 b1 ck1 start vring vdd_shift vss level_shifter fingers=6 drive=2
-xck2 a2 b2 ck2 start vring vdd_shift vss level_shifter fingers=6 drive=2
-xck3 a3 b3 ck3 start vring vdd_shift vss level_shifter fingers=6 drive=2
+xck0 a0 b0 ck0 start vring vdd_shift vss level_shifter fingers=12 drive=1
+xck1 a1 b1 ck1 start vring vdd_shift vss level_shifter fingers=12 drive=1
+xck2 a2 b2 ck2 start vring vdd_shift vss level_shifter fingers=12 drive=1
+xck3 a3 b3 ck3 start vring vdd_shift vss level_shifter fingers=12 drive=1
 cck0 ck0 0 120f
 cck1 ck1 0 120f
 cck2 ck2 0 120f

@@ -14,6 +14,6 @@ grey-ring power-up with reset held
 .param sink = 0
 .param vring_initial = 0
 .param tap_high = 0
-.param stop_ns = 1000
+.param stop_ns = 1100
 
 .end

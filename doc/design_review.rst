@@ -21,10 +21,10 @@ yet is listed in ``signoff/pending``.
      - blocker
      - The buffer loop is designed against the ring's measured conductance at every corner, with the pass
        gate dominant and the vring decap sized with the loop.
-     - ``loop`` bench at every corner (row phase_margin). The fault ``buffer_uncompensated`` removes the
-       compensation and must read under 50 degrees on the same bench. The clean-clone check of commit
-       7d7f1e8 read 104.9, 94.6 and 104.0 degrees at tt, slow and fast, and -40.0, -40.1 and -40.6 with the
-       fault.
+     - ``loop`` bench at every corner (row phase_margin). The first buffer read 104.9, 94.6 and 104.0
+       degrees at tt, slow and fast (clean-clone check of commit 7d7f1e8). The loop was rebuilt under DR14,
+       and the fault ``decap_left_out`` now removes the decap, which must read under 50 degrees on the same
+       bench.
    * - DR2
      - An .ac analysis sees the ring stopped, with leakage only, and passes a loop that rings when the ring
        runs.
@@ -138,3 +138,84 @@ written.
        low time of at most 4 ns in the README, and every bench drives that waveform.
      - Every converter deck (``benches/converter.cir``). The same waveform in the OpenSTA clock definition
        comes with the flow (pending, clock_definition).
+
+The first whole-converter runs showed five more faults, and a reading of the plan's changes against the
+landed circuits found five. Both sets are below. Each held, and none eased a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In the convert run at tt, vring averaged 0.794 V but fell to 0.584 V after every clk edge and rang up
+       to 0.913 V. The chain moved about 2 pC at each edge against 1 pF of decap, so the banks sampled at
+       0, 0.04, 0.27 and 0.65 of a unit, and single codes missed the ring's count by up to 3.4.
+     - blocker
+     - The chain's stages are six separate ring units instead of twelve fingers, its dummy stages became
+       held gate loads, and its loads were trimmed to the real devices, which cut the charge between the
+       first and last ck edge to about 0.4 pC. The vring decap became the loop's dominant pole (R1, DR14).
+     - Row sampling_spacing (transfer bench, every corner) and window_move_mv printed beside it. Rows
+       startup_count, power_up and early_reset.
+   * - R2
+     - The mismatch bench drove vring from an ideal source, which hid R1.
+     - major
+     - The mux, buffer and bias drive vring in the mismatch bench, with the ring, its shifters, the chain
+       and the ck shifters on it.
+     - ``mc`` bench, 20 seeds at tt (row edge_spacing), and the same at slow and fast outside CI
+       (doc/corners.md).
+   * - R3
+     - The shifter's two output edges differed by -0.80 unit at ss, -40 C, 1.32 V and about +1.2 at ff,
+       125 C, 1.08 V, and its input-gated PMOS made the tap load move with vdd.
+     - major
+     - See DR15.
+     - ``words`` bench at the four supply and temperature crossings of every corner (rows ring_states,
+       ring_bubbles and shifter_skew).
+   * - R4
+     - Sensitivity had 8% of margin at slow on the schematic, which extraction takes.
+     - major
+     - Lighter tap loads and a resized ring, aimed at 280 uV/LSB at slow and at most 450 MHz at fast.
+     - ``transfer`` and ``ring`` benches at every corner.
+   * - R5
+     - No run showed the real start: every converter run began with a bench sink on vring, and valid rose on
+       the third sample whatever vring did.
+     - major
+     - A power-up deck with reset held and no sink, and one with reset released 40 ns into the supply ramp.
+       valid waits HOLD_SAMPLES clk edges after start.
+     - Rows power_up and early_reset with their sample counts, at slow and fast.
+   * - R6
+     - The analog half took 0.469 mW at tt, which left too little of the 0.8 mW row for the logic.
+     - major
+     - The chain's charge was cut, and the power deck prints the supply by block.
+     - ``power`` bench (analog_mw, buffer_uw, ring_uw, taps_uw, chain_uw, ck_uw).
+   * - DR13
+     - Holding vring to 5 mV across the ck window against 1.4 pC needs about 280 pF.
+     - major
+     - The window charge came down first (R1). The decap is sized from what remains.
+     - Row sampling_spacing, with window_move_mv printed.
+   * - DR14
+     - With one Miller capacitor, 50 degrees with the ring stopped forces the crossover under about 86 kHz.
+     - blocker
+     - vring's decap is the dominant pole, and the OTA's pole at the pass gate sits at least twice above the
+       crossover.
+     - ``loop`` bench at every corner, ring running (phase_margin) and stopped (phase_margin_stopped), and
+       the running crossover (loop_crossover).
+   * - DR15
+     - An edge triggered by a rising input merges neighbouring shifters and leaves 31 words.
+     - blocker
+     - Each output edge stays set by the later tap of its pair, and the two transitions are matched.
+     - ``words`` bench: 62 words, no bubble and the skew at every crossing.
+   * - DR16
+     - The start-up hold was sized at slow, where the load step is smallest (38 uA against 109 uA at fast).
+     - major
+     - The real start runs at slow and fast, and valid's hold is sized at the worse.
+     - Rows power_up, power_up_samples, early_reset and early_reset_samples.
+   * - DR17
+     - A 1 MHz loop would add about 700 s of CPU to every converter run.
+     - major
+     - The running crossover is held at 10 MHz or more.
+     - Row loop_crossover, and the elapsed time that ``make check`` prints.

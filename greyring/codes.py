@@ -29,9 +29,12 @@ def ring_phase(time, taps, level):
     """A function giving how many unit delays the ring has run at any time between its first and last
     tap edge.
 
-    Every edge of every tap is one unit delay, so the count is exact at each edge and linear between
-    edges, which lie a unit delay apart. A supply dip from the edge chain, which moves the ring within a
-    lap, is followed as closely as the banks themselves see it.
+    Every edge of every tap is one unit delay. A ring unit's rising and falling delays differ, so
+    successive edges alternate between a long and a short interval, and a straight line through every
+    edge would bend once a unit. The phase is therefore read through the rising-type and the
+    falling-type edges separately, each a line through every other edge, and the two are averaged. It
+    is exact at the middle of each pair of edges, and a supply dip from the edge chain, which moves the
+    ring within a lap, is still followed to within two unit delays.
     """
     if len(taps) != UNITS // 2:
         raise BadDump(f"{len(taps)} taps where the ring has {UNITS // 2}")
@@ -42,9 +45,11 @@ def ring_phase(time, taps, level):
 
     def phase(moments):
         moments = np.asarray(moments, dtype=float)
-        if np.any(moments < edges[0]) or np.any(moments > edges[-1]):
+        if np.any(moments < edges[1]) or np.any(moments > edges[-2]):
             raise BadDump("a sample lies outside the laps that the ring ran")
-        return np.interp(moments, edges, units)
+        even = np.interp(moments, edges[0::2], units[0::2])
+        odd = np.interp(moments, edges[1::2], units[1::2])
+        return (even + odd) / 2
 
     return phase
 

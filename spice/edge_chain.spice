@@ -1,8 +1,8 @@
 * grey-ring edge-shift chain
 
-* six ring units in parallel, each its own device pair
+* twelve ring units in parallel, each its own device pair
 * The kit draws a length mismatch once per device, whatever its finger count, so a unit written as
-* fingers of one device would not average. Six separate pairs cut each stage's sigma by about 2.4.
+* fingers of one device would not average. Twelve separate pairs cut each stage's sigma by about 3.5.
 .subckt chain_unit in out vring vss
 xp1 out in vring vring sg13_lv_pmos w=2.25u l=0.13u ng=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u
 xn1 out in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
@@ -16,11 +16,23 @@ xp5 out in vring vring sg13_lv_pmos w=2.25u l=0.13u ng=1 ad=0.765p as=0.765p pd=
 xn5 out in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xp6 out in vring vring sg13_lv_pmos w=2.25u l=0.13u ng=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u
 xn6 out in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xp7 out in vring vring sg13_lv_pmos w=2.25u l=0.13u ng=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u
+xn7 out in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xp8 out in vring vring sg13_lv_pmos w=2.25u l=0.13u ng=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u
+xn8 out in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xp9 out in vring vring sg13_lv_pmos w=2.25u l=0.13u ng=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u
+xn9 out in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xp10 out in vring vring sg13_lv_pmos w=2.25u l=0.13u ng=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u
+xn10 out in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xp11 out in vring vring sg13_lv_pmos w=2.25u l=0.13u ng=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u
+xn11 out in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xp12 out in vring vring sg13_lv_pmos w=2.25u l=0.13u ng=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u
+xn12 out in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 .ends chain_unit
 
 .subckt edge_chain clk vring a0 a1 a2 a3 b0 b1 b2 b3 vss
 
-* Every stage is six ring units. Edges in unit delays after e0 falls, with the later input of each pair
+* Every stage is twelve ring units. Edges in unit delays after e0 falls, with the later input of each pair
 * setting its ck edge:
 *   ck0  a0 = R(e0)  b0 = R(e1)              2.25
 *   ck1  a1 = R(b0)  b1 = R(a2)              4.50
@@ -50,54 +62,56 @@ xreplica_b3 x4 b3 vring vss chain_unit
 
 * node loads
 * Gate loads of 2.4 um fingers with cap_cmim beside them, trimmed together. The quarter load on e0 to e4 makes a
-* chain unit 1.25 unit delays. A replica output carries stand-ins for the shifter inputs that six taps would
+* chain unit 1.25 unit delays. A replica output carries stand-ins for the shifter inputs that twelve taps would
 * see beyond the ck shifter's own, and where no stage follows (e4, a0, a1, b1, a3, b3) a held load stands in
 * for the next unit's input, so that no dummy stage switches on vring. NMOS gates alone ran slow against the
 * ring at the fast corner and MIM alone at the slow corner (MIM is 10% high there), hence the blend.
-xload_e0 vss e0 vss vss sg13_lv_nmos w=67.2u l=0.13u ng=28 ad=12.768p as=13.488p pd=77.84u ps=83.24u
-xload_e1 vss e1 vss vss sg13_lv_nmos w=67.2u l=0.13u ng=28 ad=12.768p as=13.488p pd=77.84u ps=83.24u
-xload_e2 vss e2 vss vss sg13_lv_nmos w=67.2u l=0.13u ng=28 ad=12.768p as=13.488p pd=77.84u ps=83.24u
-xload_e3 vss e3 vss vss sg13_lv_nmos w=67.2u l=0.13u ng=28 ad=12.768p as=13.488p pd=77.84u ps=83.24u
-xload_e4 vss e4 vss vss sg13_lv_nmos w=86.4u l=0.13u ng=36 ad=16.416p as=17.136p pd=100.08u ps=105.48u
-xload_a0 vss a0 vss vss sg13_lv_nmos w=40.8u l=0.13u ng=17 ad=8.112p as=8.112p pd=49.96u ps=49.96u
-xload_b0 vss b0 vss vss sg13_lv_nmos w=21.6u l=0.13u ng=9 ad=4.464p as=4.464p pd=27.72u ps=27.72u
-xload_a1 vss a1 vss vss sg13_lv_nmos w=40.8u l=0.13u ng=17 ad=8.112p as=8.112p pd=49.96u ps=49.96u
-xload_b1 vss b1 vss vss sg13_lv_nmos w=40.8u l=0.13u ng=17 ad=8.112p as=8.112p pd=49.96u ps=49.96u
-xload_a2 vss a2 vss vss sg13_lv_nmos w=21.6u l=0.13u ng=9 ad=4.464p as=4.464p pd=27.72u ps=27.72u
-xload_b2 vss b2 vss vss sg13_lv_nmos w=21.6u l=0.13u ng=9 ad=4.464p as=4.464p pd=27.72u ps=27.72u
-xload_a3 vss a3 vss vss sg13_lv_nmos w=40.8u l=0.13u ng=17 ad=8.112p as=8.112p pd=49.96u ps=49.96u
-xload_b3 vss b3 vss vss sg13_lv_nmos w=40.8u l=0.13u ng=17 ad=8.112p as=8.112p pd=49.96u ps=49.96u
-xload_x4 vss x4 vss vss sg13_lv_nmos w=38.4u l=0.13u ng=16 ad=7.296p as=8.016p pd=44.48u ps=49.88u
-xmim_e0 e0 vss cap_cmim w=1.99u l=1.99u
-xmim_e1 e1 vss cap_cmim w=1.99u l=1.99u
-xmim_e2 e2 vss cap_cmim w=1.99u l=1.99u
-xmim_e3 e3 vss cap_cmim w=1.99u l=1.99u
-xmim_e4 e4 vss cap_cmim w=1.99u l=1.99u
-xmim_a0 a0 vss cap_cmim w=3.33u l=3.33u
-xmim_b0 b0 vss cap_cmim w=3.33u l=3.33u
-xmim_a1 a1 vss cap_cmim w=3.33u l=3.33u
-xmim_b1 b1 vss cap_cmim w=3.33u l=3.33u
-xmim_a2 a2 vss cap_cmim w=3.33u l=3.33u
-xmim_b2 b2 vss cap_cmim w=3.33u l=3.33u
-xmim_a3 a3 vss cap_cmim w=3.33u l=3.33u
-xmim_b3 b3 vss cap_cmim w=3.33u l=3.33u
-xmim_x4 x4 vss cap_cmim w=5.18u l=5.18u
+xload_e0 vss e0 vss vss sg13_lv_nmos w=64.8u l=0.13u ng=27 ad=12.672p as=12.672p pd=77.76u ps=77.76u
+xload_e1 vss e1 vss vss sg13_lv_nmos w=64.8u l=0.13u ng=27 ad=12.672p as=12.672p pd=77.76u ps=77.76u
+xload_e2 vss e2 vss vss sg13_lv_nmos w=64.8u l=0.13u ng=27 ad=12.672p as=12.672p pd=77.76u ps=77.76u
+xload_e3 vss e3 vss vss sg13_lv_nmos w=64.8u l=0.13u ng=27 ad=12.672p as=12.672p pd=77.76u ps=77.76u
+xload_e4 vss e4 vss vss sg13_lv_nmos w=84.0u l=0.13u ng=35 ad=16.320p as=16.320p pd=100.00u ps=100.00u
+xload_a0 vss a0 vss vss sg13_lv_nmos w=48.0u l=0.13u ng=20 ad=9.120p as=9.840p pd=55.60u ps=61.00u
+xload_b0 vss b0 vss vss sg13_lv_nmos w=24.0u l=0.13u ng=10 ad=4.560p as=5.280p pd=27.80u ps=33.20u
+xload_a1 vss a1 vss vss sg13_lv_nmos w=48.0u l=0.13u ng=20 ad=9.120p as=9.840p pd=55.60u ps=61.00u
+xload_b1 vss b1 vss vss sg13_lv_nmos w=48.0u l=0.13u ng=20 ad=9.120p as=9.840p pd=55.60u ps=61.00u
+xload_a2 vss a2 vss vss sg13_lv_nmos w=24.0u l=0.13u ng=10 ad=4.560p as=5.280p pd=27.80u ps=33.20u
+xload_b2 vss b2 vss vss sg13_lv_nmos w=24.0u l=0.13u ng=10 ad=4.560p as=5.280p pd=27.80u ps=33.20u
+xload_a3 vss a3 vss vss sg13_lv_nmos w=48.0u l=0.13u ng=20 ad=9.120p as=9.840p pd=55.60u ps=61.00u
+xload_b3 vss b3 vss vss sg13_lv_nmos w=48.0u l=0.13u ng=20 ad=9.120p as=9.840p pd=55.60u ps=61.00u
+xload_x4 vss x4 vss vss sg13_lv_nmos w=74.4u l=0.13u ng=31 ad=14.496p as=14.496p pd=88.88u ps=88.88u
+xmim_e0 e0 vss cap_cmim w=1.95u l=1.95u
+xmim_e1 e1 vss cap_cmim w=1.95u l=1.95u
+xmim_e2 e2 vss cap_cmim w=1.95u l=1.95u
+xmim_e3 e3 vss cap_cmim w=1.95u l=1.95u
+xmim_e4 e4 vss cap_cmim w=1.95u l=1.95u
+xmim_a0 a0 vss cap_cmim w=3.59u l=3.59u
+xmim_b0 b0 vss cap_cmim w=3.59u l=3.59u
+xmim_a1 a1 vss cap_cmim w=3.59u l=3.59u
+xmim_b1 b1 vss cap_cmim w=3.59u l=3.59u
+xmim_a2 a2 vss cap_cmim w=3.59u l=3.59u
+xmim_b2 b2 vss cap_cmim w=3.59u l=3.59u
+xmim_a3 a3 vss cap_cmim w=3.59u l=3.59u
+xmim_b3 b3 vss cap_cmim w=3.59u l=3.59u
+xmim_x4 x4 vss cap_cmim w=7.26u l=7.26u
 
-* estimated wire loads, six taps' worth
-cwire_e0 e0 vss 12f
-cwire_e1 e1 vss 12f
-cwire_e2 e2 vss 12f
-cwire_e3 e3 vss 12f
-cwire_e4 e4 vss 12f
-cwire_a0 a0 vss 12f
-cwire_b0 b0 vss 12f
-cwire_a1 a1 vss 12f
-cwire_b1 b1 vss 12f
-cwire_a2 a2 vss 12f
-cwire_b2 b2 vss 12f
-cwire_a3 a3 vss 12f
-cwire_b3 b3 vss 12f
-cwire_x4 x4 vss 12f
+* estimated wire loads
+* Each node's total from the drawn chain's extraction (make pex): the Metal3 tracks run the length of the
+* twelve interleaved passes, so they weigh as much as a quarter load.
+cwire_e0 e0 vss 111f
+cwire_e1 e1 vss 96f
+cwire_e2 e2 vss 100f
+cwire_e3 e3 vss 112f
+cwire_e4 e4 vss 96f
+cwire_a0 a0 vss 72f
+cwire_b0 b0 vss 81f
+cwire_a1 a1 vss 67f
+cwire_b1 b1 vss 60f
+cwire_a2 a2 vss 90f
+cwire_b2 b2 vss 78f
+cwire_a3 a3 vss 69f
+cwire_b3 b3 vss 66f
+cwire_x4 x4 vss 82f
 
 * The slow corner finds no operating point for the chain with the ring and shifters, so the clk-low state is given.
 .nodeset v(e0)=0.8 v(e1)=0 v(e2)=0.8 v(e3)=0 v(e4)=0.8 v(a0)=0 v(b0)=0.8 v(a2)=0 v(b2)=0.8 v(x4)=0 v(a1)=0 v(b1)=0.8 v(a3)=0 v(b3)=0.8

@@ -44,9 +44,9 @@ xshift30 tap30 tap0 t30 start vring vdd_taps vss level_shifter
 
 * edge-shift chain and its shifters
 xchain clk vring_chain a0 a1 a2 a3 b0 b1 b2 b3 vss edge_chain
-xck0 a0 b0 ck0 start vring_chain vdd_ck vss level_shifter fingers=6 drive=2
-xck1 a1 b1 ck1 start vring_chain vdd_ck vss level_shifter fingers=6 drive=2
-xck2 a2 b2 ck2 start vring_chain vdd_ck vss level_shifter fingers=6 drive=2
-xck3 a3 b3 ck3 start vring_chain vdd_ck vss level_shifter fingers=6 drive=2
+xck0 a0 b0 ck0 start vring_chain vdd_ck vss level_shifter fingers=12 drive=1
+xck1 a1 b1 ck1 start vring_chain vdd_ck vss level_shifter fingers=12 drive=1
+xck2 a2 b2 ck2 start vring_chain vdd_ck vss level_shifter fingers=12 drive=1
+xck3 a3 b3 ck3 start vring_chain vdd_ck vss level_shifter fingers=12 drive=1
 
 .ends grey_ring_core

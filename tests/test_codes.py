@@ -149,3 +149,23 @@ def test_window_move_sees_only_the_window():
     assert codes.window_move(time, wave, [outside]) == pytest.approx(0.0)
     assert codes.window_move(time, wave, [inside, outside]) == pytest.approx(0.1, abs=1e-3)
     assert codes.window_move(time, wave, [outside, inside]) == pytest.approx(0.1, abs=1e-3)
+
+
+def test_ring_phase_ignores_alternating_edge_intervals():
+    # Edges alternate 1.15 and 0.85 unit apart, as a ring whose rise and fall delays differ.
+    unit = 100e-12
+    steps = np.tile([1.15, 0.85], 200) * unit
+    edges = np.concatenate([[0.0], np.cumsum(steps)])
+    time = np.linspace(0, edges[-1], 400001)
+    taps = []
+    for tap in range(31):
+        passed = np.searchsorted(edges[tap::31], time, side="right")
+        taps.append(((tap + passed) % 2).astype(float))
+    phase = codes.ring_phase(time, taps, 0.5)
+    # Bank edges a quarter apart anywhere in a pair of edges read a quarter apart in phase.
+    for start in (50.0, 50.3, 50.6, 121.1, 200.9):
+        moments = (start + np.arange(4) / 4) * unit
+        assert np.diff(phase(moments)) == pytest.approx([0.25] * 3, abs=0.02)
+    # A straight line through every edge would bend by 0.15 unit within a pair.
+    moments = np.array([100.0, 100.5]) * unit
+    assert np.diff(phase(moments))[0] == pytest.approx(0.5, abs=0.02)

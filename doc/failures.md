@@ -144,3 +144,40 @@ shifters were still powered from vdd while the probe ring sat unpowered. Now the
 both have supplies that are zero at the operating point and step up at time zero; the probe starts at 12 ns,
 once its stopped pattern has settled (about 9 ns at slow), and is measured from 16 ns. Both operating points converge by
 source stepping (`signoff sim ... loop --corner slow`: 94.6 degrees, as before, with no transient fallback).
+
+## Chain units as fingers of one device did not average
+The kit's mismatch model draws the channel length once per device (2 nm sigma), whatever its finger count,
+so a chain unit written as a twelve-finger device varied as much as a single ring unit. The chain's stages
+are now six separate ring-unit pairs each, which also halves the charge that the chain moves on vring.
+
+## Chain loads trimmed for the old devices
+With the stages rebuilt from separate single-finger units, the loads halved from the twelve-finger chain
+made the chain units 1.40 unit delays long and the replicas 1.12 (tt, 0.80 V, with a 200 pF decap on
+vring in a probe deck). Single-finger devices carry more drain area per micron than a twelve-finger one,
+and the old loads had been trimmed to make up for the fingers' lighter drains. A sweep of the gate and MIM
+loads at 1.0, 0.7 and 0.5 of their size, fitted per stage, gave the present sizes (quarter loads at 0.78,
+replica loads at 0.72, x4 at 0.94), which put the four ck edges within 0.015 unit of their quarters.
+
+## Chain charge against the old decap
+With the chain cut to about 0.4 pC between the first and last ck edge, the convert run at tt on the old
+buffer (1 pF of decap) still read a spacing error of 0.41 unit and a 60 mV move of vring across the window.
+A probe with 100, 200 and 400 pF on vring read moves of 4.9, 2.5 and 1.3 mV, so the decap was sized at
+200 pF and the buffer rebuilt around it.
+
+## Buffer loop rebuilt around a 200 pF decap
+A Miller loop cannot hold 50 degrees with the ring stopped against 200 pF and still pass 1 MHz with it
+running, so vring's decap is now the dominant pole and the OTA's pole at the pass gate sits above the
+crossover. Four things went wrong on the way. The vin device's gate-drain capacitance, seen through the
+10 kOhm pad, acted as about 0.3 pF of Miller capacitance on the pass gate and put the OTA's pole at
+11.7 MHz where a deck with an ideal vin read 25 MHz; a smaller input pair and a 2 pF filter on vin fixed
+it, at the cost of a 5 to 7 MHz pole on the input path. With short input devices the pair's own output
+resistance set the OTA's gain, so the 230 kOhm rppd across the outputs barely mattered, and leaving it out
+was rejected as the planted fault (the decap left out is the fault now). `m=40` on the decap unit gave
+171 pF instead of 200, because ngspice dropped m on the cap_cmim inside it, so the forty units are written
+out. And with the MOS decap the loop bench's operating points at slow fell back to ngspice's transient
+solution; reordering, reset, uic, a .nodeset and an NMOS decap did not help, and `.option itl1=300
+itl2=200` did, with the same figures.
+
+## Loop bench operating point with the MOS decap
+The note above on the loop bench's operating points held for the Miller buffer. With the MOS-over-MIM
+decap they converge by source stepping only with the larger iteration limits in the deck.
