@@ -1,4 +1,4 @@
-grey-ring ring frequency, bank words and stopped current
+grey-ring ring frequency, bank words, stopped current and shifter power
 
 * The ring runs from the input mux and ring buffer at 0.85 V, then at 0.75 V. The tap shifters have a
 * supply source of their own, so their current with the ring stopped is read alone.
@@ -28,10 +28,10 @@ rstart start_source start 1k
 xmux vsense vforce test vin vdd vss input_mux
 xbuffer vin vring ibias vdd vss ring_buffer
 
-* ring current held by the bench until start, as in the converter decks
-.param isink_slow = 38u
-.param isink_typ = 65u
-.param isink_fast = 109u
+* ring current held by the bench until start, as measured at 0.80 V on the ring with its tap shifters
+.param isink_slow = 45u
+.param isink_typ = 77u
+.param isink_fast = 127u
 bsink vring vss i = (temper < 0 ? {isink_slow} : (temper > 100 ? {isink_fast} : {isink_typ})) * max(v(vring), 0) / 0.8 * 0.5 * (1 - tanh((v(start) - 0.6) / 0.03))
 
 * ring and tap shifters, t nets at their bank load
@@ -105,11 +105,12 @@ set wr_singlescale
 set wr_vecnames
 save vdd vdd_shift vring t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 vshift#branch
 
-* shifter current with the ring stopped: the shifters' supply swept from zero to vdd, start low
+* shifter current with the ring stopped: the shifters' supply swept from zero to vdd in 2 mV steps, start low
+* (with 10 mV steps the sweep stopped at 0.22 V at the slow corner)
 op
 let supply = v(vdd)
 set supply_level = $&supply
-dc vshift 0 $supply_level 0.01
+dc vshift 0 $supply_level 0.002
 let last = length(vshift#branch) - 1
 let shift_stopped = vshift#branch[$&last]
 let shift_supply = v(vdd_shift)[$&last]
@@ -124,7 +125,7 @@ else
   echo "the shifter supply sweep ended at $&shift_supply V, not at vdd"
 end
 
-tran 10p 300n 0 40p
+tran 10p 290n 0 40p
 
 * three laps at 0.85 V, once the buffer has settled
 meas tran vdd_level find v(vdd) at=1n
@@ -135,11 +136,16 @@ meas tran lap_last when v(t0)=$level rise=4 from=200n
 let freq_mhz = 3e-6 / (lap_last - lap_first)
 set freq_085 = $&freq_mhz
 echo "freq_mhz = $&freq_mhz"
+
+* shifters' own power over those laps, without the charge of their 15 fF t loads
+meas tran shift_current avg vshift#branch from=lap_first to=lap_last
+let shift_uw = -1e6 * vdd_level * shift_current - 31 * 15e-3 * vdd_level * vdd_level * freq_mhz
+echo "shift_uw = $&shift_uw"
 wrdata ring_words.txt v(vdd) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30)
 
 * two laps at 0.75 V, for the swing at this corner
 alter vsense dc=0.75
-tran 10p 300n 0 40p
+tran 10p 290n 0 40p
 meas tran low_first when v(t0)=$level rise=1 from=200n
 meas tran low_last when v(t0)=$level rise=3 from=200n
 let freq_075_mhz = 2e-6 / (low_last - low_first)

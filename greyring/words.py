@@ -36,6 +36,8 @@ def lap_words(time, bits, level):
             edges = crossings(time, bit, level, rising)
             fronts.extend(edges[(edges >= start) & (edges < stop)])
     fronts = np.sort(np.array(fronts + [stop]))
+    # fronts that coincide within a picosecond make one front, not a word of no width
+    fronts = fronts[np.concatenate(([True], np.diff(fronts) > 1e-12))]
 
     # t0's own rise at the start is a front, so the midpoints cover every state exactly once
     moments = (fronts[:-1] + fronts[1:]) / 2
@@ -52,12 +54,45 @@ def bubbles(words):
     return count
 
 
+def skew(time, bits, level):
+    """Rising against falling output delay, in unit delays, over the last whole lap.
+
+    The travelling edge reaches the shifters in turn and each one switches the other way from the one
+    before it, so the intervals from shifter k to shifter k + 1 alternate: unit + s ending in a rising
+    output and unit - s ending in a falling one, where s is how much later the rising edges come.
+    """
+    laps = crossings(time, bits[0], level)
+    if len(laps) < 2:
+        raise BadDump("t0 rose fewer than twice, so no whole lap was run")
+    start, stop = laps[-2], laps[-1]
+    unit = (stop - start) / (2 * len(bits))
+
+    edges = [{True: crossings(time, bit, level), False: crossings(time, bit, level, rising=False)} for bit in bits]
+    ending = {True: [], False: []}
+    moment, index, rising = start, 0, True
+    # follow the edge round the ring from shifter to shifter, a unit at a time
+    for _ in range(2 * len(bits)):
+        index, rising = (index + 1) % len(bits), not rising
+        candidates = edges[index][rising]
+        if len(candidates) == 0:
+            raise BadDump(f"t{index} never {'rose' if rising else 'fell'}")
+        later = candidates[np.argmin(np.abs(candidates - moment - unit))]
+        ending[rising].append(later - moment)
+        moment = later
+    if abs(moment - stop) > unit / 2:
+        raise BadDump("the edge followed round the shifters did not come back to t0 in one lap")
+
+    half_difference = (np.mean(ending[True]) - np.mean(ending[False])) / 2
+    return float(half_difference / unit)
+
+
 def figures(path):
     vectors = read(path, wanted=["v(vdd)"])
     bits = outputs(vectors)
-    level = float(np.mean(vectors["v(vdd)"])) / 2
+    level = float(vectors["v(vdd)"][-1]) / 2
     words = lap_words(vectors["time"], bits, level)
-    return {"states": len(set(words)), "bubbles": bubbles(words)}
+    return {"states": len(set(words)), "bubbles": bubbles(words),
+            "skew_units": round(skew(vectors["time"], bits, level), 4)}
 
 
 def main(argv):

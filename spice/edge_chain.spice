@@ -66,34 +66,34 @@ xreplica_b3 x4 b3 vring vss chain_unit
 * see beyond the ck shifter's own, and where no stage follows (e4, a0, a1, b1, a3, b3) a held load stands in
 * for the next unit's input, so that no dummy stage switches on vring. NMOS gates alone ran slow against the
 * ring at the fast corner and MIM alone at the slow corner (MIM is 10% high there), hence the blend.
-xload_e0 vss e0 vss vss sg13_lv_nmos w=64.8u l=0.13u ng=27 ad=12.672p as=12.672p pd=77.76u ps=77.76u
-xload_e1 vss e1 vss vss sg13_lv_nmos w=64.8u l=0.13u ng=27 ad=12.672p as=12.672p pd=77.76u ps=77.76u
-xload_e2 vss e2 vss vss sg13_lv_nmos w=64.8u l=0.13u ng=27 ad=12.672p as=12.672p pd=77.76u ps=77.76u
-xload_e3 vss e3 vss vss sg13_lv_nmos w=64.8u l=0.13u ng=27 ad=12.672p as=12.672p pd=77.76u ps=77.76u
-xload_e4 vss e4 vss vss sg13_lv_nmos w=84.0u l=0.13u ng=35 ad=16.320p as=16.320p pd=100.00u ps=100.00u
-xload_a0 vss a0 vss vss sg13_lv_nmos w=48.0u l=0.13u ng=20 ad=9.120p as=9.840p pd=55.60u ps=61.00u
-xload_b0 vss b0 vss vss sg13_lv_nmos w=24.0u l=0.13u ng=10 ad=4.560p as=5.280p pd=27.80u ps=33.20u
-xload_a1 vss a1 vss vss sg13_lv_nmos w=48.0u l=0.13u ng=20 ad=9.120p as=9.840p pd=55.60u ps=61.00u
-xload_b1 vss b1 vss vss sg13_lv_nmos w=48.0u l=0.13u ng=20 ad=9.120p as=9.840p pd=55.60u ps=61.00u
-xload_a2 vss a2 vss vss sg13_lv_nmos w=24.0u l=0.13u ng=10 ad=4.560p as=5.280p pd=27.80u ps=33.20u
-xload_b2 vss b2 vss vss sg13_lv_nmos w=24.0u l=0.13u ng=10 ad=4.560p as=5.280p pd=27.80u ps=33.20u
-xload_a3 vss a3 vss vss sg13_lv_nmos w=48.0u l=0.13u ng=20 ad=9.120p as=9.840p pd=55.60u ps=61.00u
-xload_b3 vss b3 vss vss sg13_lv_nmos w=48.0u l=0.13u ng=20 ad=9.120p as=9.840p pd=55.60u ps=61.00u
-xload_x4 vss x4 vss vss sg13_lv_nmos w=74.4u l=0.13u ng=31 ad=14.496p as=14.496p pd=88.88u ps=88.88u
-xmim_e0 e0 vss cap_cmim w=1.95u l=1.95u
-xmim_e1 e1 vss cap_cmim w=1.95u l=1.95u
-xmim_e2 e2 vss cap_cmim w=1.95u l=1.95u
-xmim_e3 e3 vss cap_cmim w=1.95u l=1.95u
-xmim_e4 e4 vss cap_cmim w=1.95u l=1.95u
-xmim_a0 a0 vss cap_cmim w=3.59u l=3.59u
-xmim_b0 b0 vss cap_cmim w=3.59u l=3.59u
-xmim_a1 a1 vss cap_cmim w=3.59u l=3.59u
-xmim_b1 b1 vss cap_cmim w=3.59u l=3.59u
-xmim_a2 a2 vss cap_cmim w=3.59u l=3.59u
-xmim_b2 b2 vss cap_cmim w=3.59u l=3.59u
-xmim_a3 a3 vss cap_cmim w=3.59u l=3.59u
-xmim_b3 b3 vss cap_cmim w=3.59u l=3.59u
-xmim_x4 x4 vss cap_cmim w=7.26u l=7.26u
+xload_e0 vss e0 vss vss sg13_lv_nmos w=36.0u l=0.13u ng=15 ad=7.200p as=7.200p pd=44.40u ps=44.40u
+xload_e1 vss e1 vss vss sg13_lv_nmos w=36.0u l=0.13u ng=15 ad=7.200p as=7.200p pd=44.40u ps=44.40u
+xload_e2 vss e2 vss vss sg13_lv_nmos w=36.0u l=0.13u ng=15 ad=7.200p as=7.200p pd=44.40u ps=44.40u
+xload_e3 vss e3 vss vss sg13_lv_nmos w=36.0u l=0.13u ng=15 ad=7.200p as=7.200p pd=44.40u ps=44.40u
+xload_e4 vss e4 vss vss sg13_lv_nmos w=43.2u l=0.13u ng=18 ad=8.208p as=8.928p pd=50.04u ps=55.44u
+xload_a0 vss a0 vss vss sg13_lv_nmos w=62.4u l=0.13u ng=26 ad=11.856p as=12.576p pd=72.28u ps=77.68u
+xload_b0 vss b0 vss vss sg13_lv_nmos w=31.2u l=0.13u ng=13 ad=6.288p as=6.288p pd=38.84u ps=38.84u
+xload_a1 vss a1 vss vss sg13_lv_nmos w=62.4u l=0.13u ng=26 ad=11.856p as=12.576p pd=72.28u ps=77.68u
+xload_b1 vss b1 vss vss sg13_lv_nmos w=62.4u l=0.13u ng=26 ad=11.856p as=12.576p pd=72.28u ps=77.68u
+xload_a2 vss a2 vss vss sg13_lv_nmos w=31.2u l=0.13u ng=13 ad=6.288p as=6.288p pd=38.84u ps=38.84u
+xload_b2 vss b2 vss vss sg13_lv_nmos w=31.2u l=0.13u ng=13 ad=6.288p as=6.288p pd=38.84u ps=38.84u
+xload_a3 vss a3 vss vss sg13_lv_nmos w=62.4u l=0.13u ng=26 ad=11.856p as=12.576p pd=72.28u ps=77.68u
+xload_b3 vss b3 vss vss sg13_lv_nmos w=62.4u l=0.13u ng=26 ad=11.856p as=12.576p pd=72.28u ps=77.68u
+xload_x4 vss x4 vss vss sg13_lv_nmos w=76.8u l=0.13u ng=32 ad=14.592p as=15.312p pd=88.96u ps=94.36u
+xmim_e0 e0 vss cap_cmim w=1.42u l=1.42u
+xmim_e1 e1 vss cap_cmim w=1.42u l=1.42u
+xmim_e2 e2 vss cap_cmim w=1.42u l=1.42u
+xmim_e3 e3 vss cap_cmim w=1.42u l=1.42u
+xmim_e4 e4 vss cap_cmim w=1.42u l=1.42u
+xmim_a0 a0 vss cap_cmim w=4.08u l=4.08u
+xmim_b0 b0 vss cap_cmim w=4.08u l=4.08u
+xmim_a1 a1 vss cap_cmim w=4.08u l=4.08u
+xmim_b1 b1 vss cap_cmim w=4.08u l=4.08u
+xmim_a2 a2 vss cap_cmim w=4.08u l=4.08u
+xmim_b2 b2 vss cap_cmim w=4.08u l=4.08u
+xmim_a3 a3 vss cap_cmim w=4.08u l=4.08u
+xmim_b3 b3 vss cap_cmim w=4.08u l=4.08u
+xmim_x4 x4 vss cap_cmim w=7.39u l=7.39u
 
 * estimated wire loads
 * Each node's total from the drawn chain's extraction (make pex): the Metal3 tracks run the length of the

@@ -11,7 +11,10 @@ xstart_n_tap tap0 tap30 stack vss sg13_lv_nmos w=1.7u l=0.13u ng=1 ad=0.578p as=
 xstart_n_enable stack start vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
 
 * inverters
-* Widths set the frequency plan against two shifter gates and a wire on every tap.
+* 2.25 um / 1.5 um against a tap load of one shifter's in and the next shifter's inb (about 5 fF together at
+* tt) and a 2 fF wire: the ring swings 49 MHz from 0.75 to 0.85 V at the slow corner and runs at 240 MHz at
+* the fast corner and 0.85 V. Wider units would add swing only by adding shifter power, which grows with the
+* ring rate.
 xp1 tap1 tap0 vring vring sg13_lv_pmos w=2.25u l=0.13u ng=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u
 xn1 tap1 tap0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xp2 tap2 tap1 vring vring sg13_lv_pmos w=2.25u l=0.13u ng=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u

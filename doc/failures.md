@@ -181,3 +181,22 @@ itl2=200` did, with the same figures.
 ## Loop bench operating point with the MOS decap
 The note above on the loop bench's operating points held for the Miller buffer. With the MOS-over-MIM
 decap they converge by source stepping only with the larger iteration limits in the deck.
+
+## Level shifter, third cut
+Every output edge is now a pull-down set by inb, the later tap, and each pull-up is cut by the cell's own
+full-swing nodes. Four earlier variants failed. Pull-ups cut by PMOS gated at vring fought harder as vdd
+rose, and the skew moved by 0.7 to 0.9 unit from 1.08 to 1.32 V, with 31 bubbles at fast and 1.08 V. Gating
+the qb pull-up from a second vring inverter failed at slow, where that inverter was about as slow as a ring
+unit, and the skew read +1.2 at 1.32 V. Cutting the q pull-up with out itself shut it before q had risen,
+and the shifters oscillated at 0.5 to 1.6 mA; the cut now comes from echo, out delayed by two minimum
+inverters. A last re-centring with a narrower pull-down and output PMOS tightened the two crossings it was
+tried at but put the slow corner at -0.298, so it was reverted. The new cell found no operating point at
+slow with its supply on (the supply ramps, as in the ring bench), and the ring bench's 10 mV supply sweep
+for the stopped current stalled at 0.22 V at slow (2 mV steps converge).
+
+## Chain too slow against the lighter taps
+The lighter shifter input (about 2 fF on in and 3 fF on inb, against 7 fF each before) sped the ring up,
+but a chain node drives two chain units and carries 60 to 112 fF of drawn track, so with no quarter load at
+all a chain unit still took about 1.3 unit delays, and the ck edges sat up to half a unit from their
+quarters (probe of the converter's clock at tt). A vdd-independent gate load of 2.5 um on each shifter
+input brings the taps back to a twelfth of what a chain node needs, at the cost of ring speed.
