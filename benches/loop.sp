@@ -103,7 +103,10 @@ vinject xbuffer.sense vring dc 0 ac 0
 iinject 0 xbuffer.sense dc 0 ac 0
 
 * stopped pattern of the buffer's ring, even taps high
-.nodeset v(tap0)=0.8 v(tap1)=0 v(tap2)=0.8 v(tap3)=0 v(tap4)=0.8 v(tap5)=0 v(tap6)=0.8 v(tap7)=0 v(tap8)=0.8 v(tap9)=0 v(tap10)=0.8 v(tap11)=0 v(tap12)=0.8 v(tap13)=0 v(tap14)=0.8 v(tap15)=0 v(tap16)=0.8 v(tap17)=0 v(tap18)=0.8 v(tap19)=0 v(tap20)=0.8 v(tap21)=0 v(tap22)=0.8 v(tap23)=0 v(tap24)=0.8 v(tap25)=0 v(tap26)=0.8 v(tap27)=0 v(tap28)=0.8 v(tap29)=0 v(tap30)=0.8 v(vring)=0.8
+.nodeset v(tap0)=0.8 v(tap1)=0 v(tap2)=0.8 v(tap3)=0 v(tap4)=0.8 v(tap5)=0 v(tap6)=0.8 v(tap7)=0 v(tap8)=0.8 v(tap9)=0 v(tap10)=0.8 v(tap11)=0 v(tap12)=0.8 v(tap13)=0 v(tap14)=0.8 v(tap15)=0 v(tap16)=0.8 v(tap17)=0 v(tap18)=0.8 v(tap19)=0 v(tap20)=0.8 v(tap21)=0 v(tap22)=0.8 v(tap23)=0 v(tap24)=0.8 v(tap25)=0 v(tap26)=0.8 v(tap27)=0 v(tap28)=0.8 v(tap29)=0 v(tap30)=0.8 v(vring)=0.8 v(xring.stack)=0
+* The drawn ring carries no .nodeset of its own, so the probe ring's stopped pattern is given here too,
+* as the schematic ring's own .nodeset gave it.
+.nodeset v(probe0)=0.8 v(probe1)=0 v(probe2)=0.8 v(probe3)=0 v(probe4)=0.8 v(probe5)=0 v(probe6)=0.8 v(probe7)=0 v(probe8)=0.8 v(probe9)=0 v(probe10)=0.8 v(probe11)=0 v(probe12)=0.8 v(probe13)=0 v(probe14)=0.8 v(probe15)=0 v(probe16)=0.8 v(probe17)=0 v(probe18)=0.8 v(probe19)=0 v(probe20)=0.8 v(probe21)=0 v(probe22)=0.8 v(probe23)=0 v(probe24)=0.8 v(probe25)=0 v(probe26)=0.8 v(probe27)=0 v(probe28)=0.8 v(probe29)=0 v(probe30)=0.8 v(xprobe.stack)=0
 
 * operating point iterations
 * With the decap's MOS devices on vring, source stepping at slow ran out of iterations and the operating
@@ -115,6 +118,9 @@ set num_threads=1
 save vprobe#branch probe0
 
 * ring current and conductance, each over the whole laps that fit in its window
+* The transient's own operating point fails at slow with the drawn ring, while a plain op converges by
+* source stepping and leaves the transient's op a start from which it converges too.
+op
 tran 20p 180n
 meas tran first_low when v(probe0)=0.4 rise=1 td=16n
 meas tran second_low when v(probe0)=0.4 rise=2 td=16n

@@ -10,6 +10,9 @@ grey-ring edge-shift chain and unit delay under mismatch
 .csparam stop = {clk_ns * 1e-9 + 12e-9}
 .csparam lap_from = {clk_ns * 1e-9 - 30e-9}
 
+* The MOS decap on vring needs more operating-point iterations than ngspice's default at slow.
+.option itl1=300 itl2=200
+
 * supplies and bias
 vdd vdd 0 {vdd}
 vshift vdd_shift 0 dc 0 pwl(0 0 1n {vdd})

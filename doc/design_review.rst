@@ -219,3 +219,75 @@ landed circuits found five. Both sets are below. Each held, and none eased a lim
      - major
      - The running crossover is held at 10 MHz or more.
      - Row loop_crossover, and the elapsed time that ``make check`` prints.
+
+The chain's change from fingers of one device to separate units, with held loads, departs from the plan
+(DR10), so it was reviewed the same way, by a reviewer who had the specification and the changed design and
+worked by reading. Its findings and what was done with them are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - Five nodes rise between ck0 and ck3, and by their delay targets they hold about 63 tap loads, so
+       the window charge is nearer 1.3 pC than 0.5 pC.
+     - major
+     - The charge is read from the whole converter rather than estimated: vring moves by about 4 mV
+       across the window at tt against the 200 pF decap.
+     - window_move_mv, printed by the converter runs beside the sampling_spacing row.
+   * - CR2
+     - The chain is trimmed against a tap load that is not known to 1%, and every femtofarad a tap carries
+       that the chain does not copy moves ck3 by about 0.17 unit.
+     - major
+     - The chain's wire loads are the drawn chain's extracted totals, the ring is simulated extracted, and
+       the trim is read on the ck outputs in a deck with the converter's clock.
+     - Row sampling_spacing at every corner, on the extracted ring and chain.
+   * - CR3
+     - The old shifter input held a PMOS on vdd, which the chain's stand-ins did not copy, so ck3 would move
+       by about 0.17 unit between 1.08 and 1.32 V.
+     - major
+     - The new shifter has no tap-driven device on vdd (R3), and its input trim is an NMOS gate.
+     - Rows shifter_skew and ring_states at the supply crossings. The spacing at the supply crossings is
+       not a row (doc/corners.md lists what was run).
+   * - CR4
+     - The MIM share of the loads differs from node to node, so the capacitor corners move ck3 by about
+       0.06 unit.
+     - major
+     - Not changed yet.
+     - The crossing runs with the capacitor corners swapped (doc/corners.md).
+   * - CR5
+     - b1 and b3 carry held loads where b0 and b2 drive real replicas, which differ in Miller charge and in
+       their fall and rise.
+     - major
+     - The trim is made on the ck outputs, which carry the difference, at tt; slow and fast are checked.
+     - Row sampling_spacing at slow and fast.
+   * - CR6
+     - The kit's LVS simplification could merge the twelve units of a stage back into one device.
+     - major
+     - Checked: the extracted chain keeps every unit as its own device (633 devices, make pex).
+     - ``make pex`` prints the extracted netlist's size.
+   * - CR7
+     - The ck shifters still have one mismatch draw per device.
+     - minor
+     - Not changed.
+     - Row edge_spacing over 20 seeds.
+   * - CR8
+     - Six seeds are too few to judge the 20-seed row.
+     - minor
+     - The row's own 20 seeds run on the twelve-unit chain with the real buffer.
+     - Row edge_spacing.
+   * - CR9
+     - The chain draws more current than the ring.
+     - minor
+     - Booked by block in the power run.
+     - Figure power.chain_uw.
+   * - CR10
+     - The converter grows to about 950 transistors, about half again in CPU time.
+     - minor
+     - CI's time is printed and held under 60 minutes.
+     - The elapsed time that ``make check`` prints, and each run's cpu_s.

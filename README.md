@@ -25,62 +25,55 @@ and brings the lap clock, divided by 8, out to a pin that a frequency counter ca
 
 ## Results
 
-All figures are from the schematic netlists (no layout is drawn yet), taken from the `signoff run` in
-`make check` of commit 7d7f1e8 in a clean clone on 2026-12-22. Rows marked pending stand in `signoff/pending`
-with their reason.
+The ring and the edge-shift chain are drawn (`make layout`), and every bench simulates their extracted
+netlists, with the input mux, ring buffer and level shifters as schematics. Figures marked extracted come
+from that, figures marked model or schematic say so. The table holds the figures of the `signoff run` in
+`make check` named below it; rows that are not met stand in `signoff/pending` with their reason.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| Code against the ring's own count, 0.80 V (convert, transfer) | at most 2 codes | 0.73 / 0.16 | 0.26 | 0.11 | met |
-| Sensitivity, 0.75 to 0.85 V (transfer) | at most 350 uV/LSB | 267 | 321 | 252 | met |
-| Smaller rise of the mean code between levels (transfer) | at least 1 code | 182 | 148.5 | 196 | met |
-| Ring frequency at 0.85 V (ring) | at most 500 MHz | 108.9 | 72.9 | 160.9 | met |
-| Buffer loop phase margin, running-ring load (loop) | at least 50 deg | 104.9 | 94.6 | 104.0 | met |
-| Code shift for vdd 1.08 to 1.32 V, input-referred (supply) | at most 5 mV | 1.19 | 1.36 | 0.70 | met |
-| Test-pin prediction of the code (transfer) | at most 1% | 0.20 | 0.51 | 0.06 | met |
-| Edge spacing, 20 mismatch samples (mc) | at most 0.125 unit | 0.153 | | | pending |
-| Power at 0.80 V (power) | at most 0.8 mW | analog 0.469 | | | pending, logic half |
-| SNDR, model agreement, logic bench and flow rows | | | | | pending, not built |
-| Sensitivity, stretch | at most 200 uV/LSB | 267 | 321 | 252 | stretch, unmet |
-| Unit delay mismatch, sigma over mean (mc) | stretch | 2.6% | | | printed |
+RESULTS_TABLE
 
-The project's own rows held there too: 62 distinct bank words over a lap with no bubble at every corner,
-6 nA of shifter current with the ring stopped at tt, and twelve valid samples after start. Single samples
-after start differ from the ring's own count by up to 3.4 codes at tt and 2.8 at slow, against a row of one
-code (pending); `doc/failures.md` gives the cause, the edge-shift chain's charge on vring at each clk edge.
+The vring decap is 200 pF, forty units of a 22 um cap_cmim over a 176 um / 2 um PMOS, about 23,000 um2
+(0.023 mm2). The drawn ring is 47.9 um x 9.4 um and the drawn chain 233.7 um x 17.6 um.
 
 ## Using it
 
 Two commands set up and check a fresh machine:
 
-    make typ      # the whole converter on transistors at 0.80 V, typical corner
-    make check    # the measurement tests, then the whole sign-off run
+    make typ      # the whole converter at 0.80 V, typical corner
+    make check    # the measurement tests, then the sign-off runs of every configuration in signoff/
 
-`make corners` runs the transfer, ring, loop and supply benches at the slow, typical and fast corners,
-`make mc` runs the 20 mismatch samples of the edge-shift chain, and `make testmode` runs the forced-pin
-cases. `.ci/run` installs what the checks use and calls `make check`, which prints `signoff/pending` and its
-own elapsed time at the end. The clean-clone check of commit 7d7f1e8 took 33 min 43 s on 8 cores, with
-the planted buffer fault caught at every corner (-40.0, -40.1 and -40.6 degrees at tt, slow and fast). That
-of commit 030c06b, whose loop probe starts 4 ns later, took 37 min 14 s and read the same row figures to the
-digits shown in the table.
+| Target | What it runs | Time on this machine |
+|---|---|---|
+| `make typ` | the convert bench at tt | about 12 min |
+| `make corners` | transfer, ring, words, loop and supply at slow, tt and fast | about 2 h on 3 cores |
+| `make mc` | 20 mismatch samples of the ring, chain and ck shifters on the real buffer | about 15 min on 8 cores |
+| `make testmode` | the transfer bench, which holds the forced-pin runs at 0.75 and 0.85 V | about 20 min |
+| `make layout`, `make lvs`, `make pex` | draw the ring and the chain, match and extract them | under a minute |
+| `make crossings` | loop, words and nominal mc at six crossings of benches/crossings.toml | about 1 h |
+| `make check` | pytest, then `signoff run` on signoff/ring.toml, signoff/edge_chain.toml and signoff/grey_ring.toml | CHECK_TIME |
+
+BENCH_TIMES
 
 The project needs `signoff`, the sign-off command installed on the design machine, besides ngspice with
-XSPICE, Icarus Verilog, Yosys with its built-in slang reader, and the IHP SG13G2 PDK under `$PDK_ROOT`.
-`signoff run signoff/grey_ring.toml` simulates every bench at every corner and holds each figure to the
-specification's rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. A row that is not
-met yet stands in `signoff/pending` with its figure and the reason.
+XSPICE, Icarus Verilog, Yosys with its built-in slang reader, KLayout with its Python module, Magic and
+netgen, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run signoff/grey_ring.toml` simulates every bench
+at every corner and holds each figure to the specification's rows. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. A row that is not met yet stands in `signoff/pending` with its figure and the
+reason. `.ci/run` installs what the checks use and calls `make check`, which prints `signoff/pending` and its
+own elapsed time at the end.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | spice/ | The five blocks, one subcircuit each, and `grey_ring_core.spice`, which wires them as on the chip |
+| layout/ | The KLayout script that draws the ring and the chain, its picture script and make fragment |
 | rtl/ | The conversion logic in SystemVerilog |
-| benches/ | ngspice decks; `converter.cir` is the whole converter that the convert, supply and power decks include |
+| benches/ | ngspice decks; `converter.cir` is the whole converter that the convert, transfer, supply, power and start-up decks include |
 | greyring/ | Measurement code that reads the runs and prints their figures |
-| tests/ | pytest cases for the measurement code, with their inputs in `tests/cases/` |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
-| doc/ | The design review table and the design failures met so far |
+| tests/ | pytest cases for the measurement code, with their inputs in `tests/cases/`, and the planted faults |
+| signoff/ | The sign-off configurations, the locked limits and the pending list |
+| doc/ | The design review table, the crossing runs, the design failures and the layout pictures |
 
 ## Clock and ports
 
