@@ -1,5 +1,8 @@
 grey-ring edge-shift chain alone: chain units against their replicas
 
+* The MOS decap on vring needs more operating-point iterations than ngspice's default at slow.
+.option itl1=300 itl2=200
+
 * supplies and bias
 vsupply vdd 0 {vdd}
 vss vss 0 0
@@ -42,6 +45,8 @@ cck3 ck3 vss 120f
 .control
 set num_threads=1
 save vring xchain.e1 xchain.e2 xchain.e3 xchain.e4 b0 a2 b2
+* A plain op first, which converges by source stepping at slow where the transient's own op does not.
+op
 tran 5p 48n 0 20p
 
 * the second clk rise, once the chain has seen a full period on the buffered supply

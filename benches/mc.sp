@@ -35,9 +35,11 @@ xbuffer vin vring ibias vdd vss ring_buffer
 bsink vring vss i = (temper < 0 ? {isink_slow} : (temper > 100 ? {isink_fast} : {isink_typ})) * max(v(vring), 0) / 0.8 * 0.5 * (1 - tanh((v(start) - 0.6) / 0.03))
 
 * start and clk through real source impedances, clk with 100 ps edges
+* clk has the converter's waveform around the measured edge: high from 80 ns, low for the last 4 ns before
+* it rises again. The ck edges move by about 0.1 unit between this and a clk held low for a long time.
 vstart start_source 0 pwl(0 0 2n 0 2.1n {vdd})
 rstart start_source start 1k
-vclk clk_source 0 pwl(0 0 {clk_ns*1e-9} 0 {clk_ns*1e-9+0.1n} {vdd})
+vclk clk_source 0 pwl(0 0 80n 0 80.1n {vdd} {clk_ns*1e-9-4n} {vdd} {clk_ns*1e-9-3.9n} 0 {clk_ns*1e-9} 0 {clk_ns*1e-9+0.1n} {vdd})
 rclk clk_source clk 200
 
 * ring and its tap shifters, t nets at their bank load

@@ -97,14 +97,14 @@ cload30 t30 vss 15f
 .control
 set num_threads=1
 save vdd vring t0
-tran 10p 300n 0 40p
+tran 10p 290n 0 40p
 
 * three laps once the buffer has settled
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level / 2
 meas tran lap_first when v(t0)=$&half rise=1 from=200n
 meas tran lap_last when v(t0)=$&half rise=4 from=200n
-meas tran vring_mv avg v(vring) from=200n to=300n
+meas tran vring_mv avg v(vring) from=200n to=290n
 let freq_mhz = 3e-6 / (lap_last - lap_first)
 let vring_mv = 1e3 * vring_mv
 print freq_mhz vring_mv

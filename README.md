@@ -30,7 +30,26 @@ netlists, with the input mux, ring buffer and level shifters as schematics. Figu
 from that, figures marked model or schematic say so. The table holds the figures of the `signoff run` in
 `make check` named below it; rows that are not met stand in `signoff/pending` with their reason.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| Code against the ring's own count, 0.80 V (convert) | at most 2 codes | 0.37 | 0.14 | 0.06 | met, extracted |
+| Ring frequency at 0.85 V (ring) | at most 500 MHz | | 77.9 | | met, extracted |
+| Sensitivity from the ring's swing, 0.75 to 0.85 V (ring) | at most 350 uV/LSB | | 284 | | estimate, extracted |
+| Buffer loop phase margin, running / stopped ring (loop) | at least 50 deg | | 68.8 / 81.3 | 66.0 / 86.5 | met, extracted |
+| Loop crossover, running ring (loop) | at least 10 MHz | | 10.8 | 11.0 | met, extracted |
+| Shifter skew, worst crossing run (words) | within 0.25 unit | | -0.195 | +0.130 | met, extracted |
+| Edge spacing, 20 mismatch samples (mc) | at most 0.125 unit | 0.117 | | | met, extracted |
+| Bank spacing in the whole converter (convert) | at most 0.125 unit | 0.38 | 0.28 | 0.48 | pending |
+| Single samples after start (convert) | at most 1 code | 1.37 | 1.73 | 1.66 | pending |
+| Power-up with reset held (startup) | at most 2 codes | | | 1.70 | met, extracted |
+| Reset 40 ns into the supply ramp (startup_early) | at most 2 codes | | | 2.14 | pending |
+| Restarts at three ring phases (reset_phases) | at most 2 codes | 1.22 | | | met, schematic chain of an earlier trim |
+
+The figures come from `signoff sim` runs of the benches named, on the present netlists, before the
+clean-clone check; empty cells were not run that way, and the check's own figures for every row are in its
+report (`build/signoff/grey_ring/`). The sensitivity row reads the ring bench's swing at slow (35.5 MHz)
+through 9.92 codes per MHz; the transfer bench's own figure comes from the check. The SNDR, agreement,
+power and logic rows are not built yet.
 
 The vring decap is 200 pF, forty units of a 22 um cap_cmim over a 176 um / 2 um PMOS, about 23,000 um2
 (0.023 mm2). The drawn ring is 47.9 um x 9.4 um and the drawn chain 233.7 um x 17.6 um.
@@ -50,9 +69,11 @@ Two commands set up and check a fresh machine:
 | `make testmode` | the transfer bench, which holds the forced-pin runs at 0.75 and 0.85 V | about 20 min |
 | `make layout`, `make lvs`, `make pex` | draw the ring and the chain, match and extract them | under a minute |
 | `make crossings` | loop, words and nominal mc at six crossings of benches/crossings.toml | about 1 h |
-| `make check` | pytest, then `signoff run` on signoff/ring.toml, signoff/edge_chain.toml and signoff/grey_ring.toml | CHECK_TIME |
+| `make check` | pytest, then `signoff run` on signoff/ring.toml, signoff/edge_chain.toml and signoff/grey_ring.toml | see below |
 
-BENCH_TIMES
+CPU time of one run, from the runs above: convert 780 s at tt and 690 to 900 s at slow and fast, startup and
+startup_early about 1140 s at fast, reset_phases 670 s, one mismatch sample about 150 s, words 60 to 85 s,
+the ring bench 3 to 6 min, the loop bench about 4 min. The transfer bench runs five converter decks at once.
 
 The project needs `signoff`, the sign-off command installed on the design machine, besides ngspice with
 XSPICE, Icarus Verilog, Yosys with its built-in slang reader, KLayout with its Python module, Magic and

@@ -200,3 +200,30 @@ but a chain node drives two chain units and carries 60 to 112 fF of drawn track,
 all a chain unit still took about 1.3 unit delays, and the ck edges sat up to half a unit from their
 quarters (probe of the converter's clock at tt). A vdd-independent gate load of 2.5 um on each shifter
 input brings the taps back to a twelfth of what a chain node needs, at the cost of ring speed.
+
+## Chain trimmed on the schematic read off on the drawn chain
+A trim on the schematic chain, with each node's wire estimate raised to the drawn chain's extracted total,
+put the ck outputs within 0.03 unit of their quarters at tt, but the whole converter on the drawn ring and
+chain then read a spacing error of 0.46 unit. The drawn ring runs about 4% faster than its schematic and the
+drawn chain's coupling is not a lumped load, so the trim was redone on the extracted netlists: each of three
+load classes scaled, redrawn, extracted and simulated with the converter's clock, three times over, which
+put the ck outputs within 0.006 unit of their quarters at tt.
+
+## ck edges depend on the clk's low time
+With the same chain, a clk that had been low for a long time put the ck edges up to 0.17 unit from where
+the converter's clk, low for 4 ns, puts them. The mismatch bench used the first, so its nominal edges read
+0.09 to 0.27 unit off (20 seeds, tt). The bench now drives the converter's waveform around the edge it
+measures. Why the chain remembers the previous clk edge for longer than 4 ns (about 25 unit delays at tt)
+is not yet known.
+
+## Chain trim does not hold across the corners
+Trimmed at tt, the whole converter on the drawn chain reads spacing errors of 0.28 unit at slow and 0.48 at
+fast (convert bench, 0.80 V), every bank early, growing with its distance from ck0. The chain runs fast
+against the ring at both corners, so its loads do not track the ring's taps over process and temperature.
+The chain's nodes carry a larger share of fixed wiring and MIM than a ring tap, as the design review's CR4
+and CR5 predicted. Not fixed yet.
+
+## Transients stopped at their last step
+With the drawn ring, the ring and ring-alone benches stopped with 'timestep too small' exactly at their
+300 ns stop time (slow for the ring bench, tt and fast for the ring-alone bench), trouble at vss#branch,
+after every measured lap was in. Both now stop at 290 ns, which their laps from 200 ns still fit.
