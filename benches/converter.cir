@@ -53,13 +53,11 @@ vreset reset_source 0 pwl(0 1.2 1n 1.2 1.1n 0 {reset_ns * 1e-9} 0 {reset_ns * 1e
 + {reset_fourth_ns * 1e-9} 1.2 {reset_fourth_ns * 1e-9 + 0.1e-9} 0 {reset_fourth_ns * 1e-9 + 5e-9} 0 {reset_fourth_ns * 1e-9 + 5.1e-9} 1.2)
 
 * analog core
-* The ring, the edge chain and the tap and ck shifters are fed through zero-volt meters, so that every deck
-* can split the supply current by block. On the chip these nets are vdd and vring.
-xcore vsense vforce test ibias clk start t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 ck0 ck1 ck2 ck3 vring vring_ring vring_chain vdd vdd_taps vdd_ck vss grey_ring_core
+* The tap and ck shifters take vdd through zero-volt meters, so that a deck can split the supply current by
+* block. The ring and the chain sit on vring itself, with no element between them and the buffer.
+xcore vsense vforce test ibias clk start t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 ck0 ck1 ck2 ck3 vring vring vring vdd vdd_taps vdd_ck vss grey_ring_core
 vmeter_taps vdd vdd_taps 0
 vmeter_ck vdd vdd_ck 0
-vmeter_ring vring vring_ring 0
-vmeter_chain vring vring_chain 0
 
 * pins and routing of the t and ck nets
 ct0 t0 0 15f
@@ -112,7 +110,7 @@ bsink vring 0 i = {sink} * (temper < 0 ? {isink_slow} : (temper > 100 ? {isink_f
 * The whole converter's operating point does not converge at the slow corner, so every run starts from
 * stated node voltages (uic): vring and the buffer input at the input level and the stopped ring's pattern.
 * The other nodes settle during the 90 ns of reset before start. A power-up deck states them at 0 V.
-.ic v(vring)={vring_initial} v(vring_ring)={vring_initial} v(vring_chain)={vring_initial} v(xcore.vin)={vring_initial}
+.ic v(vring)={vring_initial} v(xcore.vin)={vring_initial}
 .ic v(xcore.tap0)={tap_high} v(xcore.tap1)=0 v(xcore.tap2)={tap_high} v(xcore.tap3)=0 v(xcore.tap4)={tap_high} v(xcore.tap5)=0 v(xcore.tap6)={tap_high} v(xcore.tap7)=0 v(xcore.tap8)={tap_high} v(xcore.tap9)=0 v(xcore.tap10)={tap_high} v(xcore.tap11)=0 v(xcore.tap12)={tap_high} v(xcore.tap13)=0 v(xcore.tap14)={tap_high} v(xcore.tap15)=0 v(xcore.tap16)={tap_high} v(xcore.tap17)=0 v(xcore.tap18)={tap_high} v(xcore.tap19)=0 v(xcore.tap20)={tap_high} v(xcore.tap21)=0 v(xcore.tap22)={tap_high} v(xcore.tap23)=0 v(xcore.tap24)={tap_high} v(xcore.tap25)=0 v(xcore.tap26)={tap_high} v(xcore.tap27)=0 v(xcore.tap28)={tap_high} v(xcore.tap29)=0 v(xcore.tap30)={tap_high}
 
 * conversion logic
@@ -128,7 +126,7 @@ rstart start_drive start 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vdd) i(vmeter_taps) i(vmeter_ck) i(vmeter_ring) i(vmeter_chain) v(clk) v(vdd) v(sense_source) v(start) v(vring) v(xcore.tap0) v(xcore.tap1) v(xcore.tap2) v(xcore.tap3) v(xcore.tap4) v(xcore.tap5) v(xcore.tap6) v(xcore.tap7) v(xcore.tap8) v(xcore.tap9) v(xcore.tap10) v(xcore.tap11) v(xcore.tap12) v(xcore.tap13) v(xcore.tap14) v(xcore.tap15) v(xcore.tap16) v(xcore.tap17) v(xcore.tap18) v(xcore.tap19) v(xcore.tap20) v(xcore.tap21) v(xcore.tap22) v(xcore.tap23) v(xcore.tap24) v(xcore.tap25) v(xcore.tap26) v(xcore.tap27) v(xcore.tap28) v(xcore.tap29) v(xcore.tap30) v(ck0) v(ck1) v(ck2) v(ck3) v(valid) v(test_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
+save i(vdd) i(vmeter_taps) i(vmeter_ck) v(clk) v(vdd) v(sense_source) v(start) v(vring) v(xcore.tap0) v(xcore.tap1) v(xcore.tap2) v(xcore.tap3) v(xcore.tap4) v(xcore.tap5) v(xcore.tap6) v(xcore.tap7) v(xcore.tap8) v(xcore.tap9) v(xcore.tap10) v(xcore.tap11) v(xcore.tap12) v(xcore.tap13) v(xcore.tap14) v(xcore.tap15) v(xcore.tap16) v(xcore.tap17) v(xcore.tap18) v(xcore.tap19) v(xcore.tap20) v(xcore.tap21) v(xcore.tap22) v(xcore.tap23) v(xcore.tap24) v(xcore.tap25) v(xcore.tap26) v(xcore.tap27) v(xcore.tap28) v(xcore.tap29) v(xcore.tap30) v(ck0) v(ck1) v(ck2) v(ck3) v(valid) v(test_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
 tran 10p $&stop 0 40p uic
 rusage time
 wrdata convert.dump v(clk) v(vdd) v(sense_source) v(start) v(vring) v(xcore.tap0) v(xcore.tap1) v(xcore.tap2) v(xcore.tap3) v(xcore.tap4) v(xcore.tap5) v(xcore.tap6) v(xcore.tap7) v(xcore.tap8) v(xcore.tap9) v(xcore.tap10) v(xcore.tap11) v(xcore.tap12) v(xcore.tap13) v(xcore.tap14) v(xcore.tap15) v(xcore.tap16) v(xcore.tap17) v(xcore.tap18) v(xcore.tap19) v(xcore.tap20) v(xcore.tap21) v(xcore.tap22) v(xcore.tap23) v(xcore.tap24) v(xcore.tap25) v(xcore.tap26) v(xcore.tap27) v(xcore.tap28) v(xcore.tap29) v(xcore.tap30) v(ck0) v(ck1) v(ck2) v(ck3) v(valid) v(test_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)

@@ -2,7 +2,7 @@ grey-ring analog power at 0.80 V
 
 * Every current that the analog core draws comes through vdd: the bias, the buffer and pass device,
 * the shifters and the t and ck nets' load. The clk driver and the logic are booked with the logic.
-* The ring and the edge chain draw through the pass device, so their share is booked at vdd.
+* The ring and the edge chain draw through the pass device, so their share is booked at vdd with the buffer's.
 
 .include $ROOT/spice/grey_ring_core.spice
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic.vvp"] delay=1e-12
@@ -15,19 +15,14 @@ grey-ring analog power at 0.80 V
 meas tran supply_current avg i(vdd) from=400n to=560n
 meas tran taps_current avg i(vmeter_taps) from=400n to=560n
 meas tran ck_current avg i(vmeter_ck) from=400n to=560n
-meas tran ring_current avg i(vmeter_ring) from=400n to=560n
-meas tran chain_current avg i(vmeter_chain) from=400n to=560n
 let analog_mw = -supply_current * supply * 1e3
 let taps_uw = taps_current * supply * 1e6
 let ck_uw = ck_current * supply * 1e6
-let ring_uw = ring_current * supply * 1e6
-let chain_uw = chain_current * supply * 1e6
-let buffer_uw = analog_mw * 1e3 - taps_uw - ck_uw - ring_uw - chain_uw
+* the rest comes through the pass device and the bias: buffer, bleed, ring and edge chain
+let vring_uw = analog_mw * 1e3 - taps_uw - ck_uw
 echo "analog_mw = $&analog_mw"
-echo "buffer_uw = $&buffer_uw"
-echo "ring_uw = $&ring_uw"
+echo "vring_uw = $&vring_uw"
 echo "taps_uw = $&taps_uw"
-echo "chain_uw = $&chain_uw"
 echo "ck_uw = $&ck_uw"
 .endc
 

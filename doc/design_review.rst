@@ -191,7 +191,7 @@ landed circuits found five. Both sets are below. Each held, and none eased a lim
      - The analog half took 0.469 mW at tt, which left too little of the 0.8 mW row for the logic.
      - major
      - The chain's charge was cut, and the power deck prints the supply by block.
-     - ``power`` bench (analog_mw, buffer_uw, ring_uw, taps_uw, chain_uw, ck_uw).
+     - ``power`` bench (analog_mw, and taps_uw, ck_uw and vring_uw for the tap shifters, the ck shifters, and the buffer with the ring and chain it feeds).
    * - DR13
      - Holding vring to 5 mV across the ck window against 1.4 pC needs about 280 pF.
      - major
@@ -284,8 +284,8 @@ worked by reading. Its findings and what was done with them are below.
    * - CR9
      - The chain draws more current than the ring.
      - minor
-     - Booked by block in the power run.
-     - Figure power.chain_uw.
+     - Not split from the ring: a meter between vring and the chain would be an element between blocks.
+     - Figure power.vring_uw, the buffer with the ring and the chain.
    * - CR10
      - The converter grows to about 950 transistors, about half again in CPU time.
      - minor
