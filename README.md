@@ -69,9 +69,11 @@ Two commands set up and check a fresh machine:
 | `make testmode` | the transfer bench, which holds the forced-pin runs at 0.75 and 0.85 V | about 20 min |
 | `make layout`, `make lvs`, `make pex` | draw the ring and the chain, match and extract them | under a minute |
 | `make crossings` | loop, words and nominal mc at six crossings of benches/crossings.toml | about 1 h |
-| `make check` | pytest, then `signoff run` on signoff/ring.toml, signoff/edge_chain.toml and signoff/grey_ring.toml | see below |
+| `make check` | pytest, then `signoff run` on signoff/ring.toml, signoff/edge_chain.toml and signoff/grey_ring.toml | over 45 min (see below) |
 
-CPU time of one run, from the runs above: convert 780 s at tt and 690 to 900 s at slow and fast, startup and
+The clean-clone check of commit b88a963 was still running its converter benches 45 minutes in, so CI is
+near or over the 60 minutes allowed on 8 cores; doc/failures.md gives the cause. CPU time of one run, from
+the runs above: convert 780 s at tt and 690 to 900 s at slow and fast, startup and
 startup_early about 1140 s at fast, reset_phases 670 s, one mismatch sample about 150 s, words 60 to 85 s,
 the ring bench 3 to 6 min, the loop bench about 4 min. The transfer bench runs five converter decks at once.
 

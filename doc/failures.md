@@ -227,3 +227,11 @@ and CR5 predicted. Not fixed yet.
 With the drawn ring, the ring and ring-alone benches stopped with 'timestep too small' exactly at their
 300 ns stop time (slow for the ring bench, tt and fast for the ring-alone bench), trouble at vss#branch,
 after every measured lap was in. Both now stop at 290 ns, which their laps from 200 ns still fit.
+
+## CI time with the drawn chain and the decap
+The converter runs are slower than at the first landing: 780 s of CPU for a 720 ns convert run at tt
+against 558 s, because the chain has 336 transistors in separate units and the buffer forty decap units,
+and the start-up, early-reset and reset-phase decks add about 75 CPU-minutes. The clean-clone check of
+commit b88a963 still had eleven transfer runs, the start-up decks and the supply bench to finish 45 minutes
+in. The next step is to shorten the transfer runs (the loop now settles in about 120 ns) and to run the
+start-up decks at one corner each.
