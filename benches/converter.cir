@@ -113,6 +113,16 @@ bsink vring 0 i = {sink} * (temper < 0 ? {isink_slow} : (temper > 100 ? {isink_f
 .ic v(vring)={vring_initial} v(xcore.vin)={vring_initial}
 .ic v(xcore.tap0)={tap_high} v(xcore.tap1)=0 v(xcore.tap2)={tap_high} v(xcore.tap3)=0 v(xcore.tap4)={tap_high} v(xcore.tap5)=0 v(xcore.tap6)={tap_high} v(xcore.tap7)=0 v(xcore.tap8)={tap_high} v(xcore.tap9)=0 v(xcore.tap10)={tap_high} v(xcore.tap11)=0 v(xcore.tap12)={tap_high} v(xcore.tap13)=0 v(xcore.tap14)={tap_high} v(xcore.tap15)=0 v(xcore.tap16)={tap_high} v(xcore.tap17)=0 v(xcore.tap18)={tap_high} v(xcore.tap19)=0 v(xcore.tap20)={tap_high} v(xcore.tap21)=0 v(xcore.tap22)={tap_high} v(xcore.tap23)=0 v(xcore.tap24)={tap_high} v(xcore.tap25)=0 v(xcore.tap26)={tap_high} v(xcore.tap27)=0 v(xcore.tap28)={tap_high} v(xcore.tap29)=0 v(xcore.tap30)={tap_high}
 
+* A cap_cmim's plate sits behind the kit's series resistor, on a node of its own that uic would start at
+* 0 V. Left there, the decap and the input filter would share their charge with it at the first step and
+* drop vring and vin by 0.1 V and more before start.
+.ic v(xcore.xbuffer.xfilter.1)={vring_initial}
+.ic v(xcore.xbuffer.xdecap1.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap2.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap3.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap4.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap5.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap6.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap7.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap8.xmim.1)={vring_initial}
+.ic v(xcore.xbuffer.xdecap9.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap10.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap11.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap12.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap13.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap14.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap15.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap16.xmim.1)={vring_initial}
+.ic v(xcore.xbuffer.xdecap17.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap18.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap19.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap20.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap21.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap22.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap23.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap24.xmim.1)={vring_initial}
+.ic v(xcore.xbuffer.xdecap25.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap26.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap27.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap28.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap29.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap30.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap31.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap32.xmim.1)={vring_initial}
+.ic v(xcore.xbuffer.xdecap33.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap34.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap35.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap36.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap37.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap38.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap39.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap40.xmim.1)={vring_initial}
+
 * conversion logic
 * The bridges switch at 0.6 V and drive 1.2 V, the middle of the supply range that the supply deck steps through.
 aadc [clk reset_source test ck3 ck2 ck1 ck0 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0] [dclk drst dtest dck3 dck2 dck1 dck0 dt30 dt29 dt28 dt27 dt26 dt25 dt24 dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16 dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0] to_logic

@@ -118,10 +118,9 @@ set num_threads=1
 save vprobe#branch probe0
 
 * ring current and conductance, each over the whole laps that fit in its window
-* The transient's own operating point fails at slow with the drawn ring, while a plain op converges by
-* source stepping and leaves the transient's op a start from which it converges too.
-op
-tran 20p 180n
+* The transient starts from zero (uic) because its own operating point failed at slow, whatever op came
+* before it. Only the probe is measured here, and it powers up and settles stopped within 12 ns.
+tran 20p 180n uic
 meas tran first_low when v(probe0)=0.4 rise=1 td=16n
 meas tran second_low when v(probe0)=0.4 rise=2 td=16n
 let laps = floor((75n-first_low)/(second_low-first_low))

@@ -8,13 +8,13 @@ grey-ring analog power at 0.80 V
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic.vvp"] delay=1e-12
 .include $ROOT/benches/converter.cir
 
-.param stop_ns = 560
+.param stop_ns = 400
 .csparam supply = {vdd}
 
 .control
-meas tran supply_current avg i(vdd) from=400n to=560n
-meas tran taps_current avg i(vmeter_taps) from=400n to=560n
-meas tran ck_current avg i(vmeter_ck) from=400n to=560n
+meas tran supply_current avg i(vdd) from=240n to=400n
+meas tran taps_current avg i(vmeter_taps) from=240n to=400n
+meas tran ck_current avg i(vmeter_ck) from=240n to=400n
 let analog_mw = -supply_current * supply * 1e3
 let taps_uw = taps_current * supply * 1e6
 let ck_uw = ck_current * supply * 1e6

@@ -1,11 +1,7 @@
-grey-ring ring frequency, bank words, stopped current and shifter power
+grey-ring ring frequency, bank words and shifter power
 
-* The ring runs from the input mux and ring buffer at 0.85 V, then at 0.75 V. The tap shifters have a
-* supply source of their own, so their current with the ring stopped is read alone.
-* With the shifters powered, the operating point converges by no method at the slow corner, and the transient
-* fallback fails on the second run. So the shifters' supply is zero at every operating point: the stopped
-* current comes from a DC sweep of that supply up to vdd, each point starting from the last, and in the
-* transient runs the supply rises in the first nanosecond, before start.
+* The ring runs from the input mux and ring buffer at 0.75 V, then at 0.85 V, with its tap shifters on a
+* supply source of their own that rises in the first nanosecond, before start.
 
 * supplies and bias
 vsupply vdd 0 {vdd}
@@ -14,7 +10,11 @@ vss vss 0 0
 ibias vdd ibias 10u
 
 * input at 0.85 V behind 10 kOhm, test pin low
-vsense sense_source 0 0.85
+* The input starts at 0.75 V and steps up to 0.85 V at 300 ns, because the pass device takes vring up
+* within the loop's settling while only the ring's own current would take it down. The step is a smooth
+* function of time rather than a PWL corner: at tt the transient stopped with a timestep too small at each
+* breakpoint after the ring had started.
+bsense sense_source 0 v = 0.80 + 0.05 * tanh((time - 300n) / 0.3n)
 rsense sense_source vsense 10k
 vforce force_source 0 0.80
 rforce force_source vforce 10k
@@ -99,59 +99,48 @@ cload28 t28 vss 15f
 cload29 t29 vss 15f
 cload30 t30 vss 15f
 
+* starting state
+* The transient starts from stated voltages (uic) rather than an operating point, which at slow converges
+* by no method with the shifters' supply swept. vring, the buffer input and the capacitor plates behind the
+* kit's series resistors start at the input level, and the ring in its stopped pattern.
+.ic v(vring)=0.75 v(vin)=0.75 v(xbuffer.xfilter.1)=0.75
+.ic v(xbuffer.xdecap1.xmim.1)=0.75 v(xbuffer.xdecap2.xmim.1)=0.75 v(xbuffer.xdecap3.xmim.1)=0.75 v(xbuffer.xdecap4.xmim.1)=0.75 v(xbuffer.xdecap5.xmim.1)=0.75 v(xbuffer.xdecap6.xmim.1)=0.75 v(xbuffer.xdecap7.xmim.1)=0.75 v(xbuffer.xdecap8.xmim.1)=0.75
+.ic v(xbuffer.xdecap9.xmim.1)=0.75 v(xbuffer.xdecap10.xmim.1)=0.75 v(xbuffer.xdecap11.xmim.1)=0.75 v(xbuffer.xdecap12.xmim.1)=0.75 v(xbuffer.xdecap13.xmim.1)=0.75 v(xbuffer.xdecap14.xmim.1)=0.75 v(xbuffer.xdecap15.xmim.1)=0.75 v(xbuffer.xdecap16.xmim.1)=0.75
+.ic v(xbuffer.xdecap17.xmim.1)=0.75 v(xbuffer.xdecap18.xmim.1)=0.75 v(xbuffer.xdecap19.xmim.1)=0.75 v(xbuffer.xdecap20.xmim.1)=0.75 v(xbuffer.xdecap21.xmim.1)=0.75 v(xbuffer.xdecap22.xmim.1)=0.75 v(xbuffer.xdecap23.xmim.1)=0.75 v(xbuffer.xdecap24.xmim.1)=0.75
+.ic v(xbuffer.xdecap25.xmim.1)=0.75 v(xbuffer.xdecap26.xmim.1)=0.75 v(xbuffer.xdecap27.xmim.1)=0.75 v(xbuffer.xdecap28.xmim.1)=0.75 v(xbuffer.xdecap29.xmim.1)=0.75 v(xbuffer.xdecap30.xmim.1)=0.75 v(xbuffer.xdecap31.xmim.1)=0.75 v(xbuffer.xdecap32.xmim.1)=0.75
+.ic v(xbuffer.xdecap33.xmim.1)=0.75 v(xbuffer.xdecap34.xmim.1)=0.75 v(xbuffer.xdecap35.xmim.1)=0.75 v(xbuffer.xdecap36.xmim.1)=0.75 v(xbuffer.xdecap37.xmim.1)=0.75 v(xbuffer.xdecap38.xmim.1)=0.75 v(xbuffer.xdecap39.xmim.1)=0.75 v(xbuffer.xdecap40.xmim.1)=0.75
+.ic v(tap0)=0.75 v(tap1)=0 v(tap2)=0.75 v(tap3)=0 v(tap4)=0.75 v(tap5)=0 v(tap6)=0.75 v(tap7)=0 v(tap8)=0.75 v(tap9)=0 v(tap10)=0.75 v(tap11)=0 v(tap12)=0.75 v(tap13)=0 v(tap14)=0.75 v(tap15)=0 v(tap16)=0.75 v(tap17)=0 v(tap18)=0.75 v(tap19)=0 v(tap20)=0.75 v(tap21)=0 v(tap22)=0.75 v(tap23)=0 v(tap24)=0.75 v(tap25)=0 v(tap26)=0.75 v(tap27)=0 v(tap28)=0.75 v(tap29)=0 v(tap30)=0.75
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd vdd_shift vring t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 vshift#branch
 
-* shifter current with the ring stopped: the shifters' supply swept from zero to vdd in 2 mV steps, start low
-* (with 10 mV steps the sweep stopped at 0.22 V at the slow corner)
-op
-let supply = v(vdd)
-set supply_level = $&supply
-dc vshift 0 $supply_level 0.002
-let last = length(vshift#branch) - 1
-let shift_stopped = vshift#branch[$&last]
-let shift_supply = v(vdd_shift)[$&last]
-print shift_supply
-* The figure is printed only if the sweep reached vdd. It is the settled current: a transient run that powers
-* the shifters up at time zero read 0.30 uA at tt 20 to 40 ns in and 0.16 uA 60 to 100 ns in, as nodes that
-* only leakage charges settle.
-let stopped_ua = -1e6 * shift_stopped
-if abs(shift_supply - $supply_level) < 1e-3
-  echo "stopped_ua = $&stopped_ua"
-else
-  echo "the shifter supply sweep ended at $&shift_supply V, not at vdd"
-end
-
-tran 10p 290n 0 40p
-
-* three laps at 0.85 V, once the buffer has settled
+tran 10p 480n 0 40p uic
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level / 2
 set level = $&half
-meas tran lap_first when v(t0)=$level rise=1 from=200n
-meas tran lap_last when v(t0)=$level rise=4 from=200n
+
+* two laps at 0.75 V, for the swing at this corner
+meas tran low_first when v(t0)=$level rise=1 from=200n
+meas tran low_last when v(t0)=$level rise=3 from=200n
+let freq_075_mhz = 2e-6 / (low_last - low_first)
+
+* three laps at 0.85 V, once the buffer has settled on the step
+meas tran lap_first when v(t0)=$level rise=1 from=410n
+meas tran lap_last when v(t0)=$level rise=4 from=410n
 let freq_mhz = 3e-6 / (lap_last - lap_first)
-set freq_085 = $&freq_mhz
+let swing_mhz = freq_mhz - freq_075_mhz
 echo "freq_mhz = $&freq_mhz"
+echo "freq_075_mhz = $&freq_075_mhz"
+echo "swing_mhz = $&swing_mhz"
 
 * shifters' own power over those laps, without the charge of their 15 fF t loads
 meas tran shift_current avg vshift#branch from=lap_first to=lap_last
 let shift_uw = -1e6 * vdd_level * shift_current - 31 * 15e-3 * vdd_level * vdd_level * freq_mhz
 echo "shift_uw = $&shift_uw"
 wrdata ring_words.txt v(vdd) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30)
-
-* two laps at 0.75 V, for the swing at this corner
-alter vsense dc=0.75
-tran 10p 290n 0 40p
-meas tran low_first when v(t0)=$level rise=1 from=200n
-meas tran low_last when v(t0)=$level rise=3 from=200n
-let freq_075_mhz = 2e-6 / (low_last - low_first)
-let swing_mhz = $freq_085 - freq_075_mhz
-echo "freq_075_mhz = $&freq_075_mhz"
-echo "swing_mhz = $&swing_mhz"
 .endc
 
 .end

@@ -91,13 +91,22 @@ cload28 t28 vss 15f
 cload29 t29 vss 15f
 cload30 t30 vss 15f
 
-* stopped pattern as a hint for the cold slow corner
-.nodeset v(tap0)=0.8 v(tap1)=0 v(tap2)=0.8 v(tap3)=0 v(tap4)=0.8 v(tap5)=0 v(tap6)=0.8 v(tap7)=0 v(tap8)=0.8 v(tap9)=0 v(tap10)=0.8 v(tap11)=0 v(tap12)=0.8 v(tap13)=0 v(tap14)=0.8 v(tap15)=0 v(tap16)=0.8 v(tap17)=0 v(tap18)=0.8 v(tap19)=0 v(tap20)=0.8 v(tap21)=0 v(tap22)=0.8 v(tap23)=0 v(tap24)=0.8 v(tap25)=0 v(tap26)=0.8 v(tap27)=0 v(tap28)=0.8 v(tap29)=0 v(tap30)=0.8 
+* starting state
+* The transient starts from stated voltages (uic), because its operating point converges by no method at
+* slow. vring, the buffer input and the capacitor plates behind the kit's series resistors start at the
+* input level, and the ring in its stopped pattern.
+.ic v(vring)=0.85 v(vin)=0.85 v(xbuffer.xfilter.1)=0.85
+.ic v(xbuffer.xdecap1.xmim.1)=0.85 v(xbuffer.xdecap2.xmim.1)=0.85 v(xbuffer.xdecap3.xmim.1)=0.85 v(xbuffer.xdecap4.xmim.1)=0.85 v(xbuffer.xdecap5.xmim.1)=0.85 v(xbuffer.xdecap6.xmim.1)=0.85 v(xbuffer.xdecap7.xmim.1)=0.85 v(xbuffer.xdecap8.xmim.1)=0.85
+.ic v(xbuffer.xdecap9.xmim.1)=0.85 v(xbuffer.xdecap10.xmim.1)=0.85 v(xbuffer.xdecap11.xmim.1)=0.85 v(xbuffer.xdecap12.xmim.1)=0.85 v(xbuffer.xdecap13.xmim.1)=0.85 v(xbuffer.xdecap14.xmim.1)=0.85 v(xbuffer.xdecap15.xmim.1)=0.85 v(xbuffer.xdecap16.xmim.1)=0.85
+.ic v(xbuffer.xdecap17.xmim.1)=0.85 v(xbuffer.xdecap18.xmim.1)=0.85 v(xbuffer.xdecap19.xmim.1)=0.85 v(xbuffer.xdecap20.xmim.1)=0.85 v(xbuffer.xdecap21.xmim.1)=0.85 v(xbuffer.xdecap22.xmim.1)=0.85 v(xbuffer.xdecap23.xmim.1)=0.85 v(xbuffer.xdecap24.xmim.1)=0.85
+.ic v(xbuffer.xdecap25.xmim.1)=0.85 v(xbuffer.xdecap26.xmim.1)=0.85 v(xbuffer.xdecap27.xmim.1)=0.85 v(xbuffer.xdecap28.xmim.1)=0.85 v(xbuffer.xdecap29.xmim.1)=0.85 v(xbuffer.xdecap30.xmim.1)=0.85 v(xbuffer.xdecap31.xmim.1)=0.85 v(xbuffer.xdecap32.xmim.1)=0.85
+.ic v(xbuffer.xdecap33.xmim.1)=0.85 v(xbuffer.xdecap34.xmim.1)=0.85 v(xbuffer.xdecap35.xmim.1)=0.85 v(xbuffer.xdecap36.xmim.1)=0.85 v(xbuffer.xdecap37.xmim.1)=0.85 v(xbuffer.xdecap38.xmim.1)=0.85 v(xbuffer.xdecap39.xmim.1)=0.85 v(xbuffer.xdecap40.xmim.1)=0.85
+.ic v(tap0)=0.85 v(tap1)=0 v(tap2)=0.85 v(tap3)=0 v(tap4)=0.85 v(tap5)=0 v(tap6)=0.85 v(tap7)=0 v(tap8)=0.85 v(tap9)=0 v(tap10)=0.85 v(tap11)=0 v(tap12)=0.85 v(tap13)=0 v(tap14)=0.85 v(tap15)=0 v(tap16)=0.85 v(tap17)=0 v(tap18)=0.85 v(tap19)=0 v(tap20)=0.85 v(tap21)=0 v(tap22)=0.85 v(tap23)=0 v(tap24)=0.85 v(tap25)=0 v(tap26)=0.85 v(tap27)=0 v(tap28)=0.85 v(tap29)=0 v(tap30)=0.85
 
 .control
 set num_threads=1
 save vdd vring t0
-tran 10p 290n 0 40p
+tran 10p 290n 0 40p uic
 
 * three laps once the buffer has settled
 meas tran vdd_level find v(vdd) at=1n

@@ -13,6 +13,6 @@ grey-ring power-up with reset released before vring is up
 .param sink = 0
 .param vring_initial = 0
 .param tap_high = 0
-.param stop_ns = 900
+.param stop_ns = 780
 
 .end

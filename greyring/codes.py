@@ -210,10 +210,11 @@ def testmode_error_pct(pairs, period):
 
 
 def frequency(time, wave, level, after):
-    """Mean frequency after a time: the slope of a straight line through the rising edges, which weighs
-    every edge alike rather than the first and last alone."""
-    edges = crossings(time, wave, level)
+    """Mean frequency after a time, from a straight line through the rising and the falling edges, which
+    weighs every edge alike. The divided lap clock is high and low for four laps each, so its two edges
+    split the period exactly."""
+    edges = np.sort(np.concatenate([crossings(time, wave, level, rising) for rising in (True, False)]))
     edges = edges[edges >= after]
     if len(edges) < 3:
-        raise BadDump(f"fewer than three rising edges after {after * 1e9:.0f} ns")
-    return float(np.polyfit(edges - edges[0], np.arange(len(edges)), 1)[0])
+        raise BadDump(f"fewer than three edges after {after * 1e9:.0f} ns")
+    return float(np.polyfit(edges - edges[0], np.arange(len(edges)), 1)[0]) / 2

@@ -10,11 +10,11 @@ from .waves import BadDump, analysis_seconds, report
 
 # name, vsense, vforce, test pin, stop time; the longer test-mode runs first
 CASES = [
-    ("test_075", 0.80, 0.75, 1, 720),
-    ("test_085", 0.80, 0.85, 1, 720),
-    ("normal_075", 0.75, 0.80, 0, 480),
-    ("normal_080", 0.80, 0.75, 0, 480),
-    ("normal_085", 0.85, 0.80, 0, 480),
+    ("test_075", 0.80, 0.75, 1, 500),
+    ("test_085", 0.80, 0.85, 1, 500),
+    ("normal_075", 0.75, 0.80, 0, 420),
+    ("normal_080", 0.80, 0.75, 0, 420),
+    ("normal_085", 0.85, 0.80, 0, 420),
 ]
 # One ngspice run a worker, all five at once, so that a corner takes as long as its longest run
 WORKERS = len(CASES)
@@ -31,8 +31,10 @@ def deck(template, root, header, netlist, vsense, vforce, test, stop):
         raise BadDump("the convert deck must end with .end")
     body = "\n".join(lines[1:-1])
     body = body.replace('"$ROOT/build/logic.vvp"', '"logic.vvp"').replace("$ROOT", str(root))
+    # In test mode the mux passes the force pin, so vring starts at its level
+    start = vforce if test else vsense
     settings = [f".param vin = {vsense}", f".param vforce = {vforce}", f".param testmode = {test}",
-                f".param stop_ns = {stop}"]
+                f".param stop_ns = {stop}", f".param vring_initial = {start}", f".param tap_high = {start}"]
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", body, *settings, ".end", ""])
 
 

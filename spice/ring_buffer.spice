@@ -12,23 +12,23 @@ xmos vring vss vring vring sg13_lv_pmos w=176u l=2u ng=16 ad=29.92p as=33.66p pd
 
 .subckt ring_buffer vin vring ibias vdd vss
 
-* bias, 10 uA in and 30 uA to the tail
+* bias, 10 uA in and 40 uA to the tail
 * The tail current sets the input pair's gm, and with it the loop's crossover against the decap.
 xbias ibias ibias vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xtail tail ibias vss vss sg13_lv_nmos w=6u l=2u ng=3 ad=1.36p as=1.36p pd=9.36u ps=9.36u
+xtail tail ibias vss vss sg13_lv_nmos w=8u l=2u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
 
 * input pair
-* Weak inversion for the most gm per uA of tail current. Short enough that the pair's own output resistance
-* keeps the OTA's gain near 10, and narrow because the vin side's gate-drain capacitance, seen through the
-* sense pad's 10 kOhm, loads the pass gate.
-xinp mirror sense tail vss sg13_lv_nmos w=48u l=0.7u ng=6 ad=8.16p as=10.88p pd=50.04u ps=66.72u
-xinn gate vin tail vss sg13_lv_nmos w=48u l=0.7u ng=6 ad=8.16p as=10.88p pd=50.04u ps=66.72u
+* Moderate inversion, so that its gate-source voltage puts the tail low enough for the gate-side device to
+* stay saturated with the pass gate at its lowest (ff, 125 C, 1.08 V, full ring and chain current). At
+* 48u/0.7u it went into triode there, the OTA's gain halved, and vring moved 5.4 mV between 1.08 and 1.32 V.
+xinp mirror sense tail vss sg13_lv_nmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
+xinn gate vin tail vss sg13_lv_nmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
 
 * mirror load
-* Sized so that the OTA balances at about the pass gate voltage of the running ring, which puts vring within
-* a few mV of vin at every corner while the ring runs.
-xloadm mirror mirror vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u
-xloado gate mirror vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u
+* Sized so that the OTA balances at about the pass gate voltage of the running ring and chain, which puts
+* vring within a few mV of vin at every corner while the ring runs.
+xloadm mirror mirror vdd vdd sg13_lv_pmos w=10u l=0.3u ng=8 ad=1.7p as=2.125p pd=12.72u ps=15.9u
+xloado gate mirror vdd vdd sg13_lv_pmos w=10u l=0.3u ng=8 ad=1.7p as=2.125p pd=12.72u ps=15.9u
 
 * output resistance
 * About 230 kOhm across the OTA's outputs, in parallel with the devices' own, sets the gain near 10 (20 dB),

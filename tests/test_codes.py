@@ -169,3 +169,12 @@ def test_ring_phase_ignores_alternating_edge_intervals():
     # A straight line through every edge would bend by 0.15 unit within a pair.
     moments = np.array([100.0, 100.5]) * unit
     assert np.diff(phase(moments))[0] == pytest.approx(0.5, abs=0.02)
+
+
+def test_frequency_from_both_edges_of_a_short_record():
+    # a 10 MHz clock with edges at 50, 100 and 150 ns: one and a half periods, read from a rise and two falls
+    time = np.linspace(0, 170e-9, 17001)
+    square = np.where(np.floor(time / 50e-9) % 2 == 0, 0.0, 1.2)
+    assert codes.frequency(time, square, 0.6, after=0) == pytest.approx(10e6, rel=1e-3)
+    with pytest.raises(BadDump):
+        codes.frequency(time, square, 0.6, after=60e-9)

@@ -19,7 +19,8 @@ def test_deck_sets_the_level_and_mode_after_the_shared_body():
     assert f".include {ROOT}/benches/converter.cir" in text
     # the settings come after the shared body, so that they win
     body = text.index("converter.cir")
-    for setting in (".param vin = 0.75", ".param vforce = 0.85", ".param testmode = 1", ".param stop_ns = 640"):
+    for setting in (".param vin = 0.75", ".param vforce = 0.85", ".param testmode = 1", ".param stop_ns = 640",
+                    ".param vring_initial = 0.85"):
         assert text.index(setting) > body
     assert lines[-1] == ".end"
 

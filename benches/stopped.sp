@@ -1,0 +1,130 @@
+grey-ring tap shifters' supply current with the ring stopped
+
+* The ring sits stopped on the input mux and ring buffer at 0.75 V. The tap shifters have a supply source of
+* their own, so their current is read alone. With the shifters powered, the operating point converges by no
+* method at the slow corner, so their supply is swept from zero to vdd, each point starting from the last.
+
+* supplies and bias
+vsupply vdd 0 {vdd}
+vshift vdd_shift 0 dc 0 pwl(0 0 1n {vdd})
+vss vss 0 0
+ibias vdd ibias 10u
+
+* input at 0.75 V behind 10 kOhm, test pin low
+vsense sense_source 0 0.75
+rsense sense_source vsense 10k
+vforce force_source 0 0.80
+rforce force_source vforce 10k
+rtest test vss 1k
+
+* start through a real source impedance, released at 2 ns
+vstart start_source 0 pwl(0 0 2n 0 2.1n {vdd})
+rstart start_source start 1k
+
+* ring supply
+xmux vsense vforce test vin vdd vss input_mux
+xbuffer vin vring ibias vdd vss ring_buffer
+
+* ring current held by the bench until start, as measured at 0.80 V on the ring with its tap shifters
+.param isink_slow = 45u
+.param isink_typ = 77u
+.param isink_fast = 127u
+bsink vring vss i = (temper < 0 ? {isink_slow} : (temper > 100 ? {isink_fast} : {isink_typ})) * max(v(vring), 0) / 0.8 * 0.5 * (1 - tanh((v(start) - 0.6) / 0.03))
+
+* ring and tap shifters, t nets at their bank load
+xring vring start tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 vss ring
+xshift0 tap0 tap1 t0 start vring vdd_shift vss level_shifter
+xshift1 tap1 tap2 t1 start vring vdd_shift vss level_shifter
+xshift2 tap2 tap3 t2 start vring vdd_shift vss level_shifter
+xshift3 tap3 tap4 t3 start vring vdd_shift vss level_shifter
+xshift4 tap4 tap5 t4 start vring vdd_shift vss level_shifter
+xshift5 tap5 tap6 t5 start vring vdd_shift vss level_shifter
+xshift6 tap6 tap7 t6 start vring vdd_shift vss level_shifter
+xshift7 tap7 tap8 t7 start vring vdd_shift vss level_shifter
+xshift8 tap8 tap9 t8 start vring vdd_shift vss level_shifter
+xshift9 tap9 tap10 t9 start vring vdd_shift vss level_shifter
+xshift10 tap10 tap11 t10 start vring vdd_shift vss level_shifter
+xshift11 tap11 tap12 t11 start vring vdd_shift vss level_shifter
+xshift12 tap12 tap13 t12 start vring vdd_shift vss level_shifter
+xshift13 tap13 tap14 t13 start vring vdd_shift vss level_shifter
+xshift14 tap14 tap15 t14 start vring vdd_shift vss level_shifter
+xshift15 tap15 tap16 t15 start vring vdd_shift vss level_shifter
+xshift16 tap16 tap17 t16 start vring vdd_shift vss level_shifter
+xshift17 tap17 tap18 t17 start vring vdd_shift vss level_shifter
+xshift18 tap18 tap19 t18 start vring vdd_shift vss level_shifter
+xshift19 tap19 tap20 t19 start vring vdd_shift vss level_shifter
+xshift20 tap20 tap21 t20 start vring vdd_shift vss level_shifter
+xshift21 tap21 tap22 t21 start vring vdd_shift vss level_shifter
+xshift22 tap22 tap23 t22 start vring vdd_shift vss level_shifter
+xshift23 tap23 tap24 t23 start vring vdd_shift vss level_shifter
+xshift24 tap24 tap25 t24 start vring vdd_shift vss level_shifter
+xshift25 tap25 tap26 t25 start vring vdd_shift vss level_shifter
+xshift26 tap26 tap27 t26 start vring vdd_shift vss level_shifter
+xshift27 tap27 tap28 t27 start vring vdd_shift vss level_shifter
+xshift28 tap28 tap29 t28 start vring vdd_shift vss level_shifter
+xshift29 tap29 tap30 t29 start vring vdd_shift vss level_shifter
+xshift30 tap30 tap0 t30 start vring vdd_shift vss level_shifter
+cload0 t0 vss 15f
+cload1 t1 vss 15f
+cload2 t2 vss 15f
+cload3 t3 vss 15f
+cload4 t4 vss 15f
+cload5 t5 vss 15f
+cload6 t6 vss 15f
+cload7 t7 vss 15f
+cload8 t8 vss 15f
+cload9 t9 vss 15f
+cload10 t10 vss 15f
+cload11 t11 vss 15f
+cload12 t12 vss 15f
+cload13 t13 vss 15f
+cload14 t14 vss 15f
+cload15 t15 vss 15f
+cload16 t16 vss 15f
+cload17 t17 vss 15f
+cload18 t18 vss 15f
+cload19 t19 vss 15f
+cload20 t20 vss 15f
+cload21 t21 vss 15f
+cload22 t22 vss 15f
+cload23 t23 vss 15f
+cload24 t24 vss 15f
+cload25 t25 vss 15f
+cload26 t26 vss 15f
+cload27 t27 vss 15f
+cload28 t28 vss 15f
+cload29 t29 vss 15f
+cload30 t30 vss 15f
+
+* operating point iterations
+* With the 16u/1u OTA input pair, source stepping at slow ran out of iterations at the default limits.
+.option itl1=300 itl2=200
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vdd vdd_shift vshift#branch
+
+* shifter current with the ring stopped: the shifters' supply swept from zero to vdd in 2 mV steps, start low
+* (with 10 mV steps the sweep stopped at 0.22 V at the slow corner)
+op
+let supply = v(vdd)
+set supply_level = $&supply
+dc vshift 0 $supply_level 0.002
+let last = length(vshift#branch) - 1
+let shift_stopped = vshift#branch[$&last]
+let shift_supply = v(vdd_shift)[$&last]
+print shift_supply
+* The figure is printed only if the sweep reached vdd. It is the settled current: a transient run that powers
+* the shifters up at time zero read 0.30 uA at tt 20 to 40 ns in and 0.16 uA 60 to 100 ns in, as nodes that
+* only leakage charges settle.
+let stopped_ua = -1e6 * shift_stopped
+if abs(shift_supply - $supply_level) < 1e-3
+  echo "stopped_ua = $&stopped_ua"
+else
+  echo "the shifter supply sweep ended at $&shift_supply V, not at vdd"
+end
+.endc
+
+.end

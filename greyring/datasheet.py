@@ -1,0 +1,211 @@
+"""Datasheet from a sign-off run: python3 -m greyring.datasheet [RUN_FOLDER]
+
+RUN_FOLDER is the run's build/signoff/grey_ring (the default). The script writes doc/datasheet.md and its
+plots, and stops on any missing or unreadable input.
+"""
+
+import csv
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from .waves import BadDump  # noqa: E402
+
+CORNERS = ["slow", "tt", "fast"]
+LEVELS = [0.75, 0.80, 0.85]
+DOC = Path("doc")
+
+
+def figures_of(path):
+    """name = number lines of a bench's output."""
+    path = Path(path)
+    if not path.exists():
+        raise BadDump(f"{path} is missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return found
+
+
+def table_rows(spec):
+    lines = (spec / "table.md").read_text().splitlines()
+    if len(lines) < 3 or not lines[0].startswith("| Row |"):
+        raise BadDump(f"{spec / 'table.md'} is not a sign-off table")
+    return lines
+
+
+def netlists(spec):
+    """Row name to the netlist kinds that its values came from."""
+    kinds = {}
+    with open(spec / "values.csv", newline="") as handle:
+        for entry in csv.DictReader(handle):
+            kinds.setdefault(entry["row"], set()).add(entry["netlist"])
+    if not kinds:
+        raise BadDump(f"{spec / 'values.csv'} holds no value")
+    return kinds
+
+
+def transfer_plot(spec):
+    plt.figure(figsize=(5, 3.4))
+    for corner in CORNERS:
+        found = figures_of(spec / "transfer" / corner / "command.log")
+        codes = [found[f"code_{round(level * 100):03d}"] for level in LEVELS]
+        plt.plot(LEVELS, codes, "o-", label=corner)
+    plt.xlabel("vsense (V)")
+    plt.ylabel("mean code")
+    plt.title("Code against input, whole converter (extracted ring and chain)", fontsize=9)
+    plt.grid(alpha=0.3)
+    plt.legend()
+    plt.tight_layout()
+    plt.savefig(DOC / "datasheet_transfer.png", dpi=110)
+    plt.close()
+
+
+def spacing_plot(spec):
+    errors = []
+    for folder in sorted((spec / "mc").glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1])):
+        found = figures_of(folder / "run.log")
+        if "edge_error" not in found:
+            raise BadDump(f"{folder / 'run.log'} prints no edge_error")
+        errors.append(found["edge_error"])
+    if not errors:
+        raise BadDump(f"no mismatch sample under {spec / 'mc'}")
+    plt.figure(figsize=(5, 3.0))
+    plt.bar(range(1, len(errors) + 1), errors, color="tab:blue")
+    plt.axhline(0.125, color="tab:red", linestyle="--", label="limit 0.125")
+    plt.xlabel("mismatch sample (seed)")
+    plt.ylabel("worst edge error (unit delays)")
+    plt.title("Edge spacing over the mismatch samples, tt", fontsize=9)
+    plt.legend()
+    plt.tight_layout()
+    plt.savefig(DOC / "datasheet_spacing.png", dpi=110)
+    plt.close()
+    return max(errors)
+
+
+def spectrum_plot(spec):
+    path = spec / "model" / "tt" / "spectrum.csv"
+    if not path.exists():
+        raise BadDump(f"{path} is missing")
+    data = np.loadtxt(path, delimiter=",", skiprows=1)
+    plt.figure(figsize=(5, 3.2))
+    plt.semilogx(data[1:, 0] / 1e6, data[1:, 1], linewidth=0.8)
+    plt.axvline(1.0, color="tab:red", linestyle="--", label="1 MHz band")
+    plt.xlabel("frequency (MHz)")
+    plt.ylabel("dBFS")
+    plt.title("Model, 20 mVpp 250 kHz tone at 0.80 V, tt", fontsize=9)
+    plt.legend()
+    plt.tight_layout()
+    plt.savefig(DOC / "datasheet_spectrum.png", dpi=110)
+    plt.close()
+
+
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BadDump("git can't name the commit")
+    return done.stdout.strip()
+
+
+def write(run, rows, kinds, worst_spacing):
+    results = [rows[0].rstrip("|") + " Netlist |", rows[1] + "---|"]
+    for line in rows[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        results.append(line.rstrip("|") + f" {', '.join(sorted(kinds.get(cells[0], []))) or '-'} |")
+    text = TEMPLATE.format(run=run, commit=commit(), results="\n".join(results), spacing=worst_spacing)
+    (DOC / "datasheet.md").write_text(text)
+
+
+def main(argv):
+    run = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/grey_ring")
+    spec = run / "spec"
+    try:
+        rows = table_rows(spec)
+        kinds = netlists(spec)
+        transfer_plot(spec)
+        worst = spacing_plot(spec)
+        spectrum_plot(spec)
+        write(run, rows, kinds, worst)
+    except (BadDump, OSError, KeyError) as error:
+        raise SystemExit(f"datasheet: {error}")
+    print("wrote doc/datasheet.md")
+
+
+TEMPLATE = """# grey-ring datasheet
+
+<!-- Generated by `make datasheet` (python3 -m greyring.datasheet {run}) from the sign-off run in {run}, commit {commit}. -->
+
+grey-ring converts a 0.75 to 0.85 V sense voltage to a 13-bit code at 25 MS/s for the digital loop of a buck
+controller, on IHP SG13G2 at 1.2 V. The input is buffered onto the supply of a 31-stage ring, four latch
+banks read the ring at four edges a quarter of a unit delay apart, and each code counts the quarter unit
+delays that the ring advanced in one 40 ns sample. The quantisation error of one sample carries into the
+next, so the noise is shaped to first order.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vsense | analog in | Sense voltage, 0.75 to 0.85 V, from a source of up to 10 kOhm |
+| vforce | analog in | Tester force pad, passed to the ring buffer in test mode |
+| test | in | Test mode: the force pad drives the ring and test_clk carries the lap clock divided by 8 |
+| ibias | analog in | 10 uA bias current into the block |
+| clk | in | 25 MHz sample clock, low for at most 4 ns of each period |
+| rst_n | in | Asynchronous reset, low active |
+| code[12:0] | out | Code of the last sample, quarter unit delays |
+| valid | out | High while code is good: low for the first three samples after start and on a sample that spans more laps than the logic counts |
+| test_clk | out | Lap clock divided by 8 in test mode |
+| vdd, vss | supply | 1.08 to 1.32 V, ground |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply vdd | 1.08 to 1.32 V |
+| Temperature | -40 to 125 C |
+| Input vsense | 0.75 to 0.85 V |
+| Sample rate | 25 MS/s (clk 40 ns, low for at most 4 ns) |
+| Corners signed off | tt (27 C, 1.2 V), slow (ss, -40 C, 1.08 V, wcs passives), fast (ff, 125 C, 1.32 V, bcs passives) |
+
+## Results
+
+Every figure below comes from the sign-off run named at the top. The Netlist column says whether the row was
+judged on the schematic, on the drawn and extracted ring and edge chain (extracted), or on the model.
+Noise figures of the model are estimates from .noise, because ngspice has no periodic noise analysis.
+
+{results}
+
+## Behaviour
+
+A tester predicts the code in test mode as 79.36 times the test_clk frequency in MHz. After reset the ring
+starts on the third clk edge and valid rises three samples later. If a clk pulse is lost, the next code
+counts the whole 80 ns that it spans and saturates at 8191 rather than wrapping; valid goes low on any
+sample that spans more laps than the lap guard resolves.
+
+## Plots
+
+![Code against input at the three corners](datasheet_transfer.png)
+
+![Edge spacing over the mismatch samples, worst {spacing:.3f} unit](datasheet_spacing.png)
+
+![Spectrum of the model's output for the SNDR tone](datasheet_spectrum.png)
+
+![Drawn ring](ring_layout.png)
+
+![Drawn edge-shift chain](edge_chain_layout.png)
+"""
+
+
+if __name__ == "__main__":
+    main(sys.argv)

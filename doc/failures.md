@@ -226,7 +226,11 @@ and CR5 predicted. Not fixed yet.
 ## Transients stopped at their last step
 With the drawn ring, the ring and ring-alone benches stopped with 'timestep too small' exactly at their
 300 ns stop time (slow for the ring bench, tt and fast for the ring-alone bench), trouble at vss#branch,
-after every measured lap was in. Both now stop at 290 ns, which their laps from 200 ns still fit.
+after every measured lap was in. Both were moved to 290 ns, and the ring bench then stopped the same way at
+the end of its second transient (the 0.75 V run after an alter) at tt in the clean-clone check. Moved into
+one transient that steps the input from 0.75 to 0.85 V at 300 ns, it stopped at the PWL corner instead.
+The step is now a smooth function of time (a tanh over about 1 ns) with no breakpoint, and the bench ran
+through at tt (`signoff sim signoff/grey_ring.toml ring --corner tt`).
 
 ## CI time with the drawn chain and the decap
 The converter runs are slower than at the first landing: 780 s of CPU for a 720 ns convert run at tt
@@ -235,3 +239,44 @@ and the start-up, early-reset and reset-phase decks add about 75 CPU-minutes. Th
 commit b88a963 still had eleven transfer runs, the start-up decks and the supply bench to finish 45 minutes
 in. The next step is to shorten the transfer runs (the loop now settles in about 120 ns) and to run the
 start-up decks at one corner each.
+
+## Decap and filter plates started at 0 V
+Every converter run starts from stated node voltages (uic), and vring and the buffer input were stated at
+the input level. A cap_cmim is the kit's capacitor behind a 55 mOhm resistor, so its plate is a node of its
+own that uic started at 0 V. At the first step the forty decap plates and the input filter's plate took
+their charge from vring and vin, so vring fell to 0.68 V and vin to 15 mV before start (tt), the pass gate
+went to vdd, and vring recovered only as vin charged through the 10 kOhm pad over the next 200 ns. The
+runs counted samples on that recovery, which read as 1.4 to 1.7 codes of start-up error and as part of the
+bank spacing error. The plates now get the same stated voltage as vring and vin (benches/converter.cir),
+vring holds within 6 mV of its level before start, and the convert bench settles 40 ns after start at slow
+and at fast, where it read startup_error 0.80 and 0.69 codes (`signoff sim signoff/grey_ring.toml convert
+--corner slow --at stop_ns=420`, and fast).
+
+## Supply step at the fast corner
+The clean-clone check read a 5.54 mV input-referred shift at fast against the 5 mV row. vring sat 10.7 mV
+below vin at 1.08 V and 5.4 mV below at 1.32 V. At ff, 125 C and 1.08 V the pass device needs 0.41 V of
+gate drive for the running ring and chain, which puts the pass gate, and with it the drain of the OTA's
+gate-side input device, within 70 mV of the tail node. That device was in triode and the OTA's gain fell
+to about 5. The input pair went from 48u/0.7u to 16u/1u, which drops the tail node by about 60 mV, the
+tail from 30 to 40 uA to keep the loop's crossover, and the mirror from 16u to 10u so that the OTA
+balances nearer the pass gate's running voltage. An operating-point sweep of the buffer alone with a
+220 uA load read vring moving 1.35 mV between 1.08 and 1.32 V at fast, against 5.43 mV before. The loop
+bench then read 68.9 degrees and 11.1 MHz at slow and 65.1 degrees and 11.4 MHz at fast.
+
+## Loop bench operating point with the new OTA
+With the new input pair the loop bench's transient could not find its own operating point at slow, even
+after a plain op had converged. The probe transient now starts from zero (uic): only the probe ring, on its
+own supply, is measured in it, and it settles stopped within 12 ns. The .ac runs keep their operating
+points.
+
+## Words bench operating point at ss, 125 C, 1.32 V
+The clean-clone check stopped there with the transient's operating point failed after gmin stepping. The
+deck now raises the iteration limits and runs a plain op before the transient, as the loop bench did, and
+read 62 words, no bubble and a skew of -0.056 unit there.
+
+## Test-mode clock too slow for the run
+At slow and 0.75 V the divided lap clock has a period of about 190 ns, and the test-mode run at slow saw
+only two rising edges after vring had settled. The frequency is now read from both edges (the divider
+holds each level for four laps), and the test-mode runs start vring at the force pin's level, which the
+mux passes in test mode, rather than at the sense pin's.
+
