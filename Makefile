@@ -48,6 +48,11 @@ mc: build/logic.vvp layout
 testmode: build/logic.vvp layout
 	$(SIGNOFF) sim $(CONFIG) transfer --corner tt --out build/testmode -j 1
 
+# Icarus bench and reset test of the logic around the model's ring and edge chain
+.PHONY: logic
+logic:
+	python3 -m greyring.logic --out build/logic
+
 test:
 	python3 -m pytest -q tests
 

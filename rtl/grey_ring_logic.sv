@@ -71,6 +71,56 @@ module grey_ring_logic (
 
     assign test_clk = divider[2];
 
+    // Gap watch
+    // A clk gap of 1024 laps or more wraps the lap counter, and the lap check alone could then pass a
+    // small code with valid high. The ring domain counts the laps for which clk has not moved a
+    // two-bit Gray epoch on, and flags a count that saturates at 63. The flags are kept per epoch
+    // and an epoch comes back only every four clk edges, so a flag that a slow ring has not yet
+    // cleared after the gap is never read against a later sample.
+    logic [1:0] clk_epoch;
+    logic [1:0] epoch_pipe [2];
+    logic [1:0] epoch_seen;
+    logic [5:0] idle_laps;
+    logic [3:0] idle_flag;
+    logic       idle_gap;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            clk_epoch <= '0;
+        else
+            clk_epoch <= {clk_epoch[0], ~clk_epoch[1]};
+    end
+
+    always_ff @(posedge t[0] or negedge reset_n) begin
+        if (!reset_n) begin
+            epoch_pipe[0] <= '0;
+            epoch_pipe[1] <= '0;
+            epoch_seen    <= '0;
+            idle_laps     <= '0;
+            idle_flag     <= '0;
+        end else begin
+            epoch_pipe[0] <= clk_epoch;
+            epoch_pipe[1] <= epoch_pipe[0];
+            epoch_seen    <= epoch_pipe[1];
+            if (epoch_pipe[1] != epoch_seen)
+                idle_laps <= '0;
+            else if (idle_laps != '1)
+                idle_laps <= idle_laps + 6'd1;
+            for (int e = 0; e < 4; e++)
+                idle_flag[e] <= &idle_laps && epoch_seen == 2'(e);
+        end
+    end
+
+    // Read at the clk edge that ends the gap, for the code of the next edge. Each flag is a single
+    // register that rises only after 63 idle laps, so a read that just misses it sees a gap that the
+    // lap check refuses and the sum saturates anyway.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            idle_gap <= 1'b0;
+        else
+            idle_gap <= idle_flag[clk_epoch];
+    end
+
     // Banks
     logic [9:0]         lap_step [4];
     logic signed [17:0] advance  [4];
@@ -126,8 +176,8 @@ module grey_ring_logic (
             end
         end
 
-        // Laps wrap modulo 1024 here, so a lost clk pulse or a long gap shows up as a large
-        // step that the range check below catches.
+        // Laps wrap modulo 1024 here. A lost clk pulse shows up as a large step that the range
+        // check below catches, and a gap long enough to wrap is left to the gap watch.
         assign lap_step[k] = lap - last_lap;
         assign span        = 17'(lap_step[k]) * 17'd62 + 17'(position);
         assign advance[k]  = $signed({1'b0, span}) - $signed({12'b0, last_position});
@@ -147,8 +197,12 @@ module grey_ring_logic (
                 in_range = 1'b0;
         end
 
-        // A negative sum needs the ring to run backwards, so it is clamped and flagged
-        if (total < 0) begin
+        // A gap that may have wrapped the laps reads full scale. A negative sum needs the ring to
+        // run backwards, so it is clamped and flagged.
+        if (idle_gap) begin
+            code_next = 13'd8191;
+            in_range  = 1'b0;
+        end else if (total < 0) begin
             code_next = '0;
             in_range  = 1'b0;
         end else if (total > 20'sd8191) begin
