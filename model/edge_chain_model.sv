@@ -1,0 +1,48 @@
+`timescale 1ns / 1ps
+
+// Behavioural edge-shift chain: each ck follows both edges of clk, 1.25 unit delays apart.
+module edge_chain_model #(
+    parameter real BASE_DELAY = 0.64
+) (
+    input  logic       clk,
+    input  real        unit_delay,
+    output logic [3:0] ck
+);
+
+    // Bank offset errors in unit delays, from +chain_error=FILE (4 lines, ck0 first)
+    real offset_error [4];
+
+    initial begin
+        string path;
+        int    file;
+        int    count;
+
+        foreach (offset_error[k])
+            offset_error[k] = 0.0;
+        if ($value$plusargs("chain_error=%s", path)) begin
+            file = $fopen(path, "r");
+            if (file == 0) begin
+                $display("edge_chain_model: cannot open %s", path);
+                $fatal(1);
+            end
+            for (int k = 0; k < 4; k++) begin
+                count = $fscanf(file, "%f", offset_error[k]);
+                if (count != 1) begin
+                    $display("edge_chain_model: %s holds fewer than 4 values", path);
+                    $fatal(1);
+                end
+            end
+            $fclose(file);
+        end
+    end
+
+    initial ck = '0;
+
+    // The delay is taken from the unit delay at the clk edge, as the chain units all switch within a few
+    // nanoseconds of it.
+    for (genvar k = 0; k < 4; k++) begin : bank
+        always @(clk)
+            ck[k] <= #(BASE_DELAY + (1.25 * k + offset_error[k]) * unit_delay) clk;
+    end
+
+endmodule
