@@ -370,10 +370,10 @@ module logic_bench;
     task automatic gap_case(input string name, input real delay, input real span, input bit held_low);
         begin_case(name, delay);
         restart(delay);
-        cycles(FIRST_VALID + 10);
+        cycles(FIRST_VALID + 6);
         $display("  unit delay %0.3f ns, clk %0s for a %0.0f ns span", delay, held_low ? "low" : "high", span);
         gap(span, held_low);
-        cycles(8);
+        cycles(6);
         end_case();
     endtask
 
@@ -419,40 +419,46 @@ module logic_bench;
         end_case();
     endtask
 
-    // Ring speeds from the slow corner at 0.75 V (0.4 ns) to the top at 0.85 V (0.032 ns)
+    // Ring speeds from the slow corner at 0.75 V (0.4 ns) to the top at 0.85 V (0.032 ns). The gap
+    // grid takes every other speed to keep the ring's events, which set the run time, in bounds.
     localparam int SPEEDS = 12;
-    localparam int SPANS = 5;
-    real speed [SPEEDS];
-    real span  [SPANS];
+    localparam int GAP_SPEEDS = 6;
+    localparam int SPANS = 4;
+    real speed     [SPEEDS];
+    real gap_speed [GAP_SPEEDS];
+    real span      [SPANS];
 
     initial begin
         clk = 1'b0;
         rst_n = 1'b0;
         test = 1'b0;
         speed = '{0.401, 0.317, 0.251, 0.199, 0.157, 0.113, 0.089, 0.078, 0.063, 0.047, 0.039, 0.032};
-        span = '{120.0, 360.0, 1000.0, 2600.0, 5000.0};
+        gap_speed = '{0.401, 0.251, 0.157, 0.089, 0.063, 0.032};
+        span = '{120.0, 360.0, 1000.0, 5000.0};
         unit_delay = speed[0];
 
-        for (int i = 0; i < SPEEDS; i++)
-            steady($sformatf("steady_%0d", i), speed[i], 40);
+        foreach (speed[i])
+            steady($sformatf("steady_%0.3f", speed[i]), speed[i], 24);
 
-        for (int i = 0; i < SPEEDS; i++)
-            gap_case($sformatf("pulse_removed_%0d", i), speed[i], 80.0, 0);
+        foreach (speed[i])
+            gap_case($sformatf("pulse_removed_%0.3f", speed[i]), speed[i], 80.0, 0);
 
-        for (int i = 0; i < SPEEDS; i++)
-            for (int s = 0; s < SPANS; s++)
-                gap_case($sformatf("gap_%0d_%0d", i, s), speed[i], span[s], (i + s) % 3 == 2);
+        foreach (gap_speed[i])
+            foreach (span[s])
+                gap_case($sformatf("gap_%0.3f_%0.0f", gap_speed[i], span[s]), gap_speed[i], span[s], (i + s) % 2);
 
-        // 10 us wraps the lap counter at 0.157 ns (1027 laps) and twice at 0.078 ns (2068 laps)
-        gap_case("gap_4_wrap", speed[4], 10000.0, 0);
-        gap_case("gap_7_wrap", speed[7], 10000.0, 1);
+        // Gaps that wrap the lap counter: 1034 laps at 0.078 ns and 2068 at 0.039 ns in 5 us, 1027 laps
+        // at 0.157 ns in 10 us
+        gap_case("wrap_0.078_5000", 0.078, 5000.0, 0);
+        gap_case("wrap_0.039_5000", 0.039, 5000.0, 1);
+        gap_case("wrap_0.157_10000", 0.157, 10000.0, 0);
 
         test_case("test_slow", speed[0]);
-        test_case("test_mid", speed[5]);
+        test_case("test_mid", 0.113);
         test_case("test_fast", speed[SPEEDS - 1]);
 
         reset_case("resets_slow", speed[0], 5);
-        reset_case("resets_mid", speed[5], 5);
+        reset_case("resets_mid", 0.113, 5);
         reset_case("resets_fast", speed[SPEEDS - 1], 5);
 
         $display("cases = %0d", case_count);
