@@ -37,6 +37,16 @@ def figures(text, names):
     return found
 
 
+def check_cases(text, found):
+    """The bench's case lines must add up to its cases and failures figures."""
+    cases = re.findall(r"(?m)^case (\S+): (\d+) samples checked, (\d+) misses$", text)
+    if len(cases) != found["cases"]:
+        raise BenchError(f"{len(cases)} case lines against cases = {found['cases']}")
+    if sum(int(misses) for _, _, misses in cases) != found["failures"]:
+        raise BenchError(f"the case lines add up to other than failures = {found['failures']}")
+    return [name for name, _, misses in cases if int(misses) > 0]
+
+
 def run(command, folder, log_name):
     try:
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
@@ -61,7 +71,11 @@ def simulate(root, out, model):
             f"{top}.build.log")
         log = run(["vvp", "-n", str(image)], out, f"{top}.log")
         print(log, file=sys.stderr, end="")
-        results.update(figures(log, names))
+        found = figures(log, names)
+        if top == "logic_bench":
+            if missed := check_cases(log, found):
+                print(f"cases with misses: {' '.join(missed)}", file=sys.stderr)
+        results.update(found)
     results["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     return results
 

@@ -331,11 +331,9 @@ module logic_bench;
     endtask
 
     task automatic end_case();
+        if (case_samples == 0)
+            miss("no sample was checked");
         $display("case %0s: %0d samples checked, %0d misses", case_name, case_samples, case_misses);
-        if (case_samples == 0) begin
-            failures++;
-            $display("  miss: no sample was checked");
-        end
     endtask
 
     // Fresh start at one unit delay: reset for two periods, then run
