@@ -1,8 +1,6 @@
 `timescale 1ns / 1ps
 
-// Self-checking bench of grey_ring_logic around the model's ring and edge chain. We follow the ring
-// word by word, note how far it has moved at every ck edge, and hold every code to the quarter unit
-// delays that its bank samples span. Cases run one after another and each miss is printed.
+// Self-checking bench of grey_ring_logic around the model's ring and edge chain
 module logic_bench;
 
     localparam int LAP = 62;
@@ -86,8 +84,10 @@ module logic_bench;
     endfunction
 
     // Ring tracking
-    // moves and laps only grow, by one position at a time. Anything else (a stop, a restart from
-    // the stopped word) counts as a jump, and no code may span one with valid high.
+    // We follow the ring word by word and note how far it has moved at every ck edge, so that each
+    // code can be held to the quarter unit delays that its bank samples span. moves and laps grow by
+    // one position at a time. Anything else (a stop, a restart from the stopped word) counts as a
+    // jump, and no code may span one with valid high.
     int      position = -1;
     int      moves;
     int      laps;
@@ -191,8 +191,8 @@ module logic_bench;
             return;
         end
         if (rst_n !== 1'b1) begin
-            if (code != 0 || valid)
-                miss($sformatf("edge %0d: code %0d valid %b during reset", j, code, valid));
+            if (code != 0 || valid || start !== 1'b0)
+                miss($sformatf("edge %0d: code %0d valid %b start %b during reset", j, code, valid, start));
             return;
         end
         if (j < 2)
