@@ -84,7 +84,7 @@ edge and at every output change.
 | logic.cases | 57 | |
 | logic.failures | 0 | at most 0 |
 | logic.reset_unknowns | 0 | at most 0 |
-| logic.cpu_s | 65 | |
+| logic.cpu_s | 67 | |
 
 The sample across a removed clk pulse, from the same run:
 
@@ -102,8 +102,8 @@ Every gap of 120 ns and longer that spans more than 21 laps read valid low, and 
 8191 with valid low.
 
 The planted fault tests/faults/lap_guard_window.patch starts the copy window at 48, so that a bank read at
-position 47 takes the copy plus one. With it applied to a copy of the project, the bench reported 168
-failures in 39 of the 57 cases.
+position 47 takes the copy plus one. `signoff run signoff/grey_ring.toml --only faults` reported it caught
+by the logic_bench row with 168 failures, which fall in 41 of the 57 cases.
 
 ## Removed clk pulse, for the datasheet
 
