@@ -9,7 +9,9 @@ module edge_chain_model #(
     output logic [3:0] ck
 );
 
-    // Bank offset errors in unit delays, from +chain_error=FILE (4 lines, ck0 first)
+    // Base delay in ns from +chain_base=NS, and bank offset errors in unit delays from +chain_error=FILE
+    // (4 lines, ck0 first)
+    real base_delay;
     real offset_error [4];
 
     initial begin
@@ -17,6 +19,8 @@ module edge_chain_model #(
         int    file;
         int    count;
 
+        if (!$value$plusargs("chain_base=%f", base_delay))
+            base_delay = BASE_DELAY;
         foreach (offset_error[k])
             offset_error[k] = 0.0;
         if ($value$plusargs("chain_error=%s", path)) begin
@@ -42,7 +46,7 @@ module edge_chain_model #(
     // nanoseconds of it.
     for (genvar k = 0; k < 4; k++) begin : bank
         always @(clk)
-            ck[k] <= #(BASE_DELAY + (1.25 * k + offset_error[k]) * unit_delay) clk;
+            ck[k] <= #(base_delay + (1.25 * k + offset_error[k]) * unit_delay) clk;
     end
 
 endmodule

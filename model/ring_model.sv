@@ -14,6 +14,10 @@ module ring_model (
     // the start gate). Each transition of unit u takes unit_delay x (1 + mismatch[u]).
     real mismatch [31];
 
+    // Jitter of each transition, sigma in ns from +ring_jitter=NS, drawn from the seed +ring_seed=N
+    real jitter;
+    int  seed;
+
     initial begin
         string path;
         int    file;
@@ -21,6 +25,10 @@ module ring_model (
 
         foreach (mismatch[u])
             mismatch[u] = 0.0;
+        if (!$value$plusargs("ring_jitter=%f", jitter))
+            jitter = 0.0;
+        if (!$value$plusargs("ring_seed=%d", seed))
+            seed = 1;
         if ($value$plusargs("ring_mismatch=%s", path)) begin
             file = $fopen(path, "r");
             if (file == 0) begin
@@ -93,7 +101,13 @@ module ring_model (
             wait (start === 1'b1);
             edge_time = $realtime;
             while (start === 1'b1) begin
+                if (!(unit_delay > 0.0)) begin
+                    $display("ring_model: unit delay %f ns at %0t", unit_delay, $realtime);
+                    $fatal(1);
+                end
                 edge_time = edge_time + unit_delay * (1.0 + mismatch[moving_unit(position)]);
+                if (jitter > 0.0)
+                    edge_time = edge_time + jitter * $dist_normal(seed, 0, 1000000) * 1.0e-6;
                 #(edge_time - $realtime > 0.0 ? edge_time - $realtime : 0.0);
                 if (start !== 1'b1)
                     break;
