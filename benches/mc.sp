@@ -120,7 +120,9 @@ cck3 ck3 0 120f
 
 .control
 set num_threads=1
-save vdd vring tap0 tap15 tap16 ck0 ck1 ck2 ck3
+set wr_singlescale
+set wr_vecnames
+save vdd vring tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 ck0 ck1 ck2 ck3
 tran 10p $&stop 0 40p
 
 * unit delay from a lap of the ring just before the clk edge
@@ -152,10 +154,16 @@ let error2 = abs(offset2-floor(offset2+0.5))
 let offset3 = (ck3_rise-ck0_rise)/unit_delay-0.75
 let error3 = abs(offset3-floor(offset3+0.5))
 let larger = (error1+error2+abs(error1-error2))/2
-let edge_error = (larger+error3+abs(larger-error3))/2
+let mean_edge_error = (larger+error3+abs(larger-error3))/2
 let ring_freq_mhz = 1e-6/(62*unit_delay)
 print offset1 offset2 offset3 ring_freq_mhz window_move_mv
-print unit_delay_ps edge_error
+print unit_delay_ps mean_edge_error
+
+* The ring slows in the dip that the chain puts on vring, so the figure that the row judges is read against
+* the ring's own phase at each ck edge by the post script, as in the converter benches. The offsets above use
+* the lap's mean unit delay.
+wrdata mc_ring.txt v(vdd) v(vring) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29) v(tap30) v(ck0) v(ck1) v(ck2) v(ck3)
+echo "$&clk_time" > mc_clk_time.txt
 .endc
 
 .end

@@ -69,34 +69,34 @@ xreplica_b3 x4 b3 vring vss chain_unit
 * sizes were trimmed on the drawn and extracted chain and ring at tt, with the converter's clock, so that the
 * four ck outputs sit on their quarters. The schematic's wire estimates are not exact, so this netlist
 * run alone reads a little off the quarters.
-xload_e0 vss e0 vss vss sg13_lv_nmos w=62.4u l=0.13u ng=26 ad=11.856p as=12.576p pd=72.28u ps=77.68u
-xload_e1 vss e1 vss vss sg13_lv_nmos w=62.4u l=0.13u ng=26 ad=11.856p as=12.576p pd=72.28u ps=77.68u
-xload_e2 vss e2 vss vss sg13_lv_nmos w=62.4u l=0.13u ng=26 ad=11.856p as=12.576p pd=72.28u ps=77.68u
-xload_e3 vss e3 vss vss sg13_lv_nmos w=62.4u l=0.13u ng=26 ad=11.856p as=12.576p pd=72.28u ps=77.68u
-xload_e4 vss e4 vss vss sg13_lv_nmos w=74.4u l=0.13u ng=31 ad=14.496p as=14.496p pd=88.88u ps=88.88u
-xload_a0 vss a0 vss vss sg13_lv_nmos w=67.2u l=0.13u ng=28 ad=12.768p as=13.488p pd=77.84u ps=83.24u
-xload_b0 vss b0 vss vss sg13_lv_nmos w=33.6u l=0.13u ng=14 ad=6.384p as=7.104p pd=38.92u ps=44.32u
-xload_a1 vss a1 vss vss sg13_lv_nmos w=67.2u l=0.13u ng=28 ad=12.768p as=13.488p pd=77.84u ps=83.24u
-xload_b1 vss b1 vss vss sg13_lv_nmos w=67.2u l=0.13u ng=28 ad=12.768p as=13.488p pd=77.84u ps=83.24u
-xload_a2 vss a2 vss vss sg13_lv_nmos w=33.6u l=0.13u ng=14 ad=6.384p as=7.104p pd=38.92u ps=44.32u
-xload_b2 vss b2 vss vss sg13_lv_nmos w=33.6u l=0.13u ng=14 ad=6.384p as=7.104p pd=38.92u ps=44.32u
-xload_a3 vss a3 vss vss sg13_lv_nmos w=67.2u l=0.13u ng=28 ad=12.768p as=13.488p pd=77.84u ps=83.24u
-xload_b3 vss b3 vss vss sg13_lv_nmos w=67.2u l=0.13u ng=28 ad=12.768p as=13.488p pd=77.84u ps=83.24u
-xload_x4 vss x4 vss vss sg13_lv_nmos w=69.6u l=0.13u ng=29 ad=13.584p as=13.584p pd=83.32u ps=83.32u
-xmim_e0 e0 vss cap_cmim w=1.84u l=1.84u
-xmim_e1 e1 vss cap_cmim w=1.84u l=1.84u
-xmim_e2 e2 vss cap_cmim w=1.84u l=1.84u
-xmim_e3 e3 vss cap_cmim w=1.84u l=1.84u
-xmim_e4 e4 vss cap_cmim w=1.84u l=1.84u
-xmim_a0 a0 vss cap_cmim w=4.21u l=4.21u
-xmim_b0 b0 vss cap_cmim w=4.21u l=4.21u
-xmim_a1 a1 vss cap_cmim w=4.21u l=4.21u
-xmim_b1 b1 vss cap_cmim w=4.21u l=4.21u
-xmim_a2 a2 vss cap_cmim w=4.21u l=4.21u
-xmim_b2 b2 vss cap_cmim w=4.21u l=4.21u
-xmim_a3 a3 vss cap_cmim w=4.21u l=4.21u
-xmim_b3 b3 vss cap_cmim w=4.21u l=4.21u
-xmim_x4 x4 vss cap_cmim w=6.98u l=6.98u
+xload_e0 vss e0 vss vss sg13_lv_nmos w=76.8u l=0.13u ng=32 ad=14.592p as=15.312p pd=88.96u ps=94.36u
+xload_e1 vss e1 vss vss sg13_lv_nmos w=76.8u l=0.13u ng=32 ad=14.592p as=15.312p pd=88.96u ps=94.36u
+xload_e2 vss e2 vss vss sg13_lv_nmos w=76.8u l=0.13u ng=32 ad=14.592p as=15.312p pd=88.96u ps=94.36u
+xload_e3 vss e3 vss vss sg13_lv_nmos w=76.8u l=0.13u ng=32 ad=14.592p as=15.312p pd=88.96u ps=94.36u
+xload_e4 vss e4 vss vss sg13_lv_nmos w=91.2u l=0.13u ng=38 ad=17.328p as=18.048p pd=105.64u ps=111.04u
+xload_a0 vss a0 vss vss sg13_lv_nmos w=81.6u l=0.13u ng=34 ad=15.504p as=16.224p pd=94.52u ps=99.92u
+xload_b0 vss b0 vss vss sg13_lv_nmos w=40.8u l=0.13u ng=17 ad=8.112p as=8.112p pd=49.96u ps=49.96u
+xload_a1 vss a1 vss vss sg13_lv_nmos w=81.6u l=0.13u ng=34 ad=15.504p as=16.224p pd=94.52u ps=99.92u
+xload_b1 vss b1 vss vss sg13_lv_nmos w=81.6u l=0.13u ng=34 ad=15.504p as=16.224p pd=94.52u ps=99.92u
+xload_a2 vss a2 vss vss sg13_lv_nmos w=40.8u l=0.13u ng=17 ad=8.112p as=8.112p pd=49.96u ps=49.96u
+xload_b2 vss b2 vss vss sg13_lv_nmos w=40.8u l=0.13u ng=17 ad=8.112p as=8.112p pd=49.96u ps=49.96u
+xload_a3 vss a3 vss vss sg13_lv_nmos w=81.6u l=0.13u ng=34 ad=15.504p as=16.224p pd=94.52u ps=99.92u
+xload_b3 vss b3 vss vss sg13_lv_nmos w=81.6u l=0.13u ng=34 ad=15.504p as=16.224p pd=94.52u ps=99.92u
+xload_x4 vss x4 vss vss sg13_lv_nmos w=76.8u l=0.13u ng=32 ad=14.592p as=15.312p pd=88.96u ps=94.36u
+xmim_e0 e0 vss cap_cmim w=2.04u l=2.04u
+xmim_e1 e1 vss cap_cmim w=2.04u l=2.04u
+xmim_e2 e2 vss cap_cmim w=2.04u l=2.04u
+xmim_e3 e3 vss cap_cmim w=2.04u l=2.04u
+xmim_e4 e4 vss cap_cmim w=2.04u l=2.04u
+xmim_a0 a0 vss cap_cmim w=4.62u l=4.62u
+xmim_b0 b0 vss cap_cmim w=4.62u l=4.62u
+xmim_a1 a1 vss cap_cmim w=4.62u l=4.62u
+xmim_b1 b1 vss cap_cmim w=4.62u l=4.62u
+xmim_a2 a2 vss cap_cmim w=4.62u l=4.62u
+xmim_b2 b2 vss cap_cmim w=4.62u l=4.62u
+xmim_a3 a3 vss cap_cmim w=4.62u l=4.62u
+xmim_b3 b3 vss cap_cmim w=4.62u l=4.62u
+xmim_x4 x4 vss cap_cmim w=7.33u l=7.33u
 
 * estimated wire loads
 * Each node's total from the drawn chain's extraction (make pex): the Metal3 tracks run the length of the

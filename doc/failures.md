@@ -280,3 +280,26 @@ only two rising edges after vring had settled. The frequency is now read from bo
 holds each level for four laps), and the test-mode runs start vring at the force pin's level, which the
 mux passes in test mode, rather than at the sense pin's.
 
+## Edge spacing read against the lap's mean unit delay
+The chain was trimmed, and the mismatch bench judged, with each ck edge's distance from ck0 divided by the
+lap's mean unit delay. The chain's charge at each clk edge dips vring by about 9 mV for a few nanoseconds
+(tt), and the ring runs about 3.6% slower in that dip, right where the banks sample. Against the ring's own
+phase, which is what a bank latches, the converter at tt read the banks 0.145, 0.155 and 0.306 unit early
+while the mean-unit figure of the same run was within 0.03 (transfer bench at tt, 0.80 V). The chain and
+the ring sit on the same vring and slow together, so the phase is the right reference for both. The
+mismatch bench now writes the taps and the ck nets, and its post script reads each ck edge against the
+ring's phase, as the converter benches do. The chain's loads were then scaled from the earlier trim's
+sensitivities (edge-stage loads by 1.23, bank loads by 1.20, the extra replica's by 1.10), redrawn and
+extracted. The mismatch deck at nominal then read 0.023 unit at tt, 0.129 at slow and 0.205 at fast
+(`signoff sim signoff/grey_ring.toml mc --corner C --samples 0`).
+
+## Chain against the ring over process
+With the chain centred on the ring's phase at tt, the fast corner reads every bank early (0.086, 0.147 and
+0.205 unit) and the slow corner every bank late (0.047, 0.035 and 0.129). Runs of the same deck at ff with
+vdd at 1.08 V (0.199 on bank 3) and at tt and 125 C (0.044) put the cause on the process corner rather
+than on the supply or the temperature. The chain's nodes carry more wiring and MIM against their gate load
+than a ring tap does, so their delay falls further than a ring unit's at ff and rises less at ss. A trim
+can only centre the spread of about 0.33 unit on bank 3 between slow and fast, not bring both within
+0.125. Matching the chain's load make-up to a tap's (shifter-input stand-ins rather than NMOS and MIM) is
+the remaining fix.
+
