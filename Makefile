@@ -5,7 +5,7 @@ SIGNOFF := signoff
 JOBS ?= 8
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: typ corners crossings mc testmode logic-build synth test check clean
+.PHONY: typ corners crossings mc testmode logic-build synth flow test check clean
 
 include layout/layout.mk
 
@@ -18,6 +18,12 @@ logic-build: build/logic.vvp
 synth: $(RTL)
 	yosys -q -p "read_slang $(RTL); synth -top grey_ring_logic; tee -o build/synth_stat.txt stat"
 	cat build/synth_stat.txt
+
+# stock OpenROAD flow of the logic, and the routed t and ck loads for the benches
+flow:
+	flow/run.sh
+	python3 -m greyring.flow loads build/flow > build/routed_loads.cir
+	mv build/routed_loads.cir benches/routed_loads.cir
 
 # whole converter at 0.80 V, typical
 typ: build/logic.vvp layout

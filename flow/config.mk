@@ -25,9 +25,11 @@ export POST_FLOORPLAN_TCL = $(GREY_RING_ROOT)/flow/bank_columns.tcl
 export DONT_BUFFER_PORTS = 1
 
 # Clock trees on clk and the lap buffer's output only
-# Liberty's fanout limit of 8 holds on the clock trees as well.
+# Liberty's fanout limit of 8 holds on the clock trees as well. The tree builder picks buf_16 when left
+# alone, and on the lap clock those cost more than the counter they drive.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
-  -distance_between_buffers 100 -clk_nets {clk lap_clk}
+  -distance_between_buffers 100 -clk_nets {clk lap_clk} -buf_list {sg13g2_buf_2 sg13g2_buf_4} \
+  -root_buf sg13g2_buf_4
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(GREY_RING_ROOT)/flow/post_cts.tcl
 
