@@ -22,6 +22,26 @@ proc is_inverter { inst } {
     return [string match "sg13g2_inv_*" [[$inst getMaster] getName]]
 }
 
+# Tap that a bank register samples, or -1. A register that resets to 1 takes its tap through an
+# inverter, because the kit has no flip-flop with a set only.
+proc tap_of { inst } {
+    set data [[$inst findITerm D] getNet]
+    if { $data == "NULL" } {
+        return -1
+    }
+    if { [regexp {^t\[(\d+)\]$} [$data getName] -> bit] } {
+        return $bit
+    }
+    set driver [$data getFirstOutput]
+    if { $driver != "NULL" && [is_inverter [$driver getInst]] } {
+        set input [[[$driver getInst] findITerm A] getNet]
+        if { $input != "NULL" && [regexp {^t\[(\d+)\]$} [$input getName] -> bit] } {
+            return $bit
+        }
+    }
+    return -1
+}
+
 # Lap clock buffer
 # t[0] clocks the lap counter through one buf_1 at its pin. Every flip-flop clock on t[0] moves to
 # the buffer's output, and an inverter that clocks the half-lap copy is split so that the copy is
@@ -113,18 +133,7 @@ for { set k 0 } { $k < 4 } { incr k } {
     set others {}
     foreach iterm [[port_net "ck\[$k\]"] getITerms] {
         set inst [$iterm getInst]
-        set data [[$inst findITerm D] getNet]
-        set bit -1
-        foreach candidate [list $data] {
-            set name [$candidate getName]
-            if { [regexp {^t\[(\d+)\]$} $name -> bit] == 0 } {
-                # Bits that reset to 1 reach D through an inverter on the t net
-                set driver [$candidate getFirstOutput]
-                if { $driver != "NULL" && [is_inverter [$driver getInst]] } {
-                    regexp {^t\[(\d+)\]$} [[[[$driver getInst] findITerm A] getNet] getName] -> bit
-                }
-            }
-        }
+        set bit [tap_of $inst]
         if { $bit >= 0 } {
             lappend word [list $bit $inst]
         } else {
