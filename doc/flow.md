@@ -101,6 +101,10 @@ seconds. The flow prints the same figure for the routed netlist with its extract
 | Clock | 0.01 mW | 0.15 mW |
 | Total | 1.19 mW | 1.65 mW |
 
+The power bench (`signoff sim signoff/grey_ring.toml power --corner tt --out build/p`, 9.8 min of CPU)
+gives analog_mw = 0.459 from the deck and logic_mw = 1.188 from the post script, so total_mw = 1.646
+against the row's 0.8 mW. The row is not met.
+
 The post script reads low by about 0.46 mW, which is the routed wiring (0.32 mW) and the two clock trees
 (0.13 mW). Both are far
 above the 0.25 mW that the logic was given. The flip-flops clocked by ck take 0.46 mW (the 124 bank
