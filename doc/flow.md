@@ -16,9 +16,10 @@ The t and ck nets belong to the analog timing, so they go from their pins to the
 stay out of clock-tree synthesis. The hook `flow/bank_columns.tcl` runs after the floorplan and does the
 following:
 
-- t[0] drives the lap counter through one `sg13g2_buf_1` at its pin. The clock pins of the counter, the
-  test-mode divider and the half-lap copy move to the buffer's output (`lap_clk`), and the lap clock is
-  defined there, so t[0] itself carries data only.
+- t[0] drives the lap counter through one `sg13g2_buf_1` at its pin. The clock pins of the counter and the
+  test-mode divider move to the buffer's output (`lap_clk`), the half-lap copy is clocked through an
+  inverter of its own on that net, and the lap clock is defined at the buffer, so t[0] itself carries
+  data only.
 - Each of t[1] to t[30] gets the same cell as a dummy load, placed at its pin.
 - Each bank is a locked column of flip-flops: row i holds bank k's register of t[i], and the bank's ten
   count and ten copy registers sit above them. The t pins are on the west edge, one per row, and each ck
@@ -26,7 +27,8 @@ following:
 - The t and ck nets are marked do-not-touch, so that neither repair nor port buffering adds a buffer.
 
 Only clk and `lap_clk` get clock trees. The tree builder is limited to buf_2 and buf_4 with clusters of
-8, because the kit's Liberty allows a fanout of 8.
+8, because the kit's Liberty allows a fanout of 8. The routing tracks follow the cells' grid (0.48 um in
+x and 0.42 um in y on Metal1 to Metal5), with a global-routing layer adjustment of 0.3.
 
 ![Placement of the routed logic, banks at the lower left](logic_placement.png)
 
