@@ -64,6 +64,10 @@ of wall time and 15 min of CPU on 2 threads:
 | Routing violations | 0 | | 0 |
 | Antenna violations | 0 | 0 | 0 |
 
+The worst setup path at both corners is the count into the half-lap copy, which has half a lap clock
+period (1 ns) from the rising to the falling edge. The worst hold paths are the synchronisers of rst_n and
+test at fast.
+
 The ck nets are compared at the fast corner, where a unit delay is about 60 ps at 0.85 V. Each delay is
 the wire delay from the pin to the farthest clock pin of the bank.
 
