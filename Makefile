@@ -5,7 +5,7 @@ SIGNOFF := signoff
 JOBS ?= 8
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: typ corners crossings mc testmode logic-build synth flow test check clean
+.PHONY: typ corners crossings mc testmode logic-build synth flow datasheet test check clean
 
 include layout/layout.mk
 
@@ -58,6 +58,10 @@ testmode: build/logic.vvp layout
 .PHONY: logic
 logic:
 	python3 -m greyring.logic --out build/logic
+
+# doc/datasheet.md and its plots from the last sign-off run of the main configuration (make check)
+datasheet:
+	python3 -m greyring.datasheet build/signoff/grey_ring
 
 test:
 	python3 -m pytest -q tests

@@ -9,6 +9,8 @@
 .param vin_second = vin
 .param vin_step_ns = 1e4
 .param vforce = 0.80
+.param vforce_second = vforce
+.param vforce_step_ns = 1e4
 .param testmode = 0
 .param vdd_first = vdd
 .param vdd_second = vdd
@@ -36,7 +38,7 @@ ibias vdd ibias 10u
 * sense and force pads, each behind 10 kOhm
 vsense sense_source 0 pwl(0 {vin} {vin_step_ns * 1e-9} {vin} {vin_step_ns * 1e-9 + 1e-9} {vin_second})
 rsense sense_source vsense 10k
-vforce force_source 0 {vforce}
+vforce force_source 0 pwl(0 {vforce} {vforce_step_ns * 1e-9} {vforce} {vforce_step_ns * 1e-9 + 1e-9} {vforce_second})
 rforce force_source vforce 10k
 btest test_source 0 v = {testmode} * v(vdd)
 rtest test_source test 1k
@@ -59,42 +61,7 @@ xcore vsense vforce test ibias clk start t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t
 vmeter_taps vdd vdd_taps 0
 vmeter_ck vdd vdd_ck 0
 
-* pins and routing of the t and ck nets
-ct0 t0 0 15f
-ct1 t1 0 15f
-ct2 t2 0 15f
-ct3 t3 0 15f
-ct4 t4 0 15f
-ct5 t5 0 15f
-ct6 t6 0 15f
-ct7 t7 0 15f
-ct8 t8 0 15f
-ct9 t9 0 15f
-ct10 t10 0 15f
-ct11 t11 0 15f
-ct12 t12 0 15f
-ct13 t13 0 15f
-ct14 t14 0 15f
-ct15 t15 0 15f
-ct16 t16 0 15f
-ct17 t17 0 15f
-ct18 t18 0 15f
-ct19 t19 0 15f
-ct20 t20 0 15f
-ct21 t21 0 15f
-ct22 t22 0 15f
-ct23 t23 0 15f
-ct24 t24 0 15f
-ct25 t25 0 15f
-ct26 t26 0 15f
-ct27 t27 0 15f
-ct28 t28 0 15f
-ct29 t29 0 15f
-ct30 t30 0 15f
-cck0 ck0 0 120f
-cck1 ck1 0 120f
-cck2 ck2 0 120f
-cck3 ck3 0 120f
+* The t and ck nets' routed loads come from benches/routed_loads.cir, which each deck includes beside this file.
 
 * ring current held by the bench until start
 * It scales with vring, as the ring's own current does, which also lets source stepping find the

@@ -7,6 +7,7 @@ grey-ring resets at three ring phases
 .include $ROOT/spice/grey_ring_core.spice
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic.vvp"] delay=1e-12
 .include $ROOT/benches/converter.cir
+.include $ROOT/benches/routed_loads.cir
 
 .param reset_second_ns = 415
 .param reset_third_ns = 778.3

@@ -103,10 +103,11 @@ cload30 t30 vss 15f
 .ic v(xbuffer.xdecap33.xmim.1)=0.85 v(xbuffer.xdecap34.xmim.1)=0.85 v(xbuffer.xdecap35.xmim.1)=0.85 v(xbuffer.xdecap36.xmim.1)=0.85 v(xbuffer.xdecap37.xmim.1)=0.85 v(xbuffer.xdecap38.xmim.1)=0.85 v(xbuffer.xdecap39.xmim.1)=0.85 v(xbuffer.xdecap40.xmim.1)=0.85
 .ic v(tap0)=0.85 v(tap1)=0 v(tap2)=0.85 v(tap3)=0 v(tap4)=0.85 v(tap5)=0 v(tap6)=0.85 v(tap7)=0 v(tap8)=0.85 v(tap9)=0 v(tap10)=0.85 v(tap11)=0 v(tap12)=0.85 v(tap13)=0 v(tap14)=0.85 v(tap15)=0 v(tap16)=0.85 v(tap17)=0 v(tap18)=0.85 v(tap19)=0 v(tap20)=0.85 v(tap21)=0 v(tap22)=0.85 v(tap23)=0 v(tap24)=0.85 v(tap25)=0 v(tap26)=0.85 v(tap27)=0 v(tap28)=0.85 v(tap29)=0 v(tap30)=0.85
 
-* breakpoints
-* A step of a few femtoseconds onto the stop time (or onto a PWL corner) failed to converge at tt and slow,
-* with trouble at a supply source's branch. Breakpoints closer than 0.1 ps are merged.
-.option minbreak=1e-13
+* integration
+* With the trapezoidal rule the last step onto the stop time (and a step onto a PWL corner) failed to
+* converge at tt and at slow, trouble at a supply source's branch, after every lap was measured. Gear
+* integration ran through; it reads the slow ring 0.6% slower than the trapezoidal rule.
+.option method=gear
 
 .control
 set num_threads=1

@@ -6,6 +6,7 @@ grey-ring power-up with reset released before vring is up
 .include $ROOT/spice/grey_ring_core.spice
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic.vvp"] delay=1e-12
 .include $ROOT/benches/converter.cir
+.include $ROOT/benches/routed_loads.cir
 
 .param vdd_initial = 0
 .param vdd_ramp_ns = 100

@@ -60,13 +60,15 @@ yet is listed in ``signoff/pending``.
      - blocker
      - The t and ck nets are booked once, in the transistor half, from their routed capacitance. The ring
        runs near 145 MHz at typical and bank masters stay closed nine tenths of the period.
-     - ``power`` bench, analog half, with every t net loaded by 15 fF and every ck net by 120 fF. The logic
-       half from OpenSTA comes with the flow (pending).
+     - ``power`` bench: the analog half with every t and ck net loaded by its routed capacitance
+       (``benches/routed_loads.cir``, written by ``make flow``), and the logic half from OpenSTA in its post
+       script (row power). The logic reads 1.9 mW routed (``make flow``), and the row is pending.
    * - DR7
      - Clock trees on the ck nets would add an unchecked skew of up to a quarter unit.
      - major
      - The ck nets are driven by their shifters alone, each bank is placed as a column at its pins.
-     - The flow's report of the four ck net delays (pending, with the flow).
+     - The flow prints the four ck net delays and their spread, 0.32 ps at fast against 0.01 unit (0.6 ps)
+       (``make flow``, doc/flow.md).
    * - DR8
      - No shifter pair around the start gate is right both running and stopped.
      - major
@@ -78,8 +80,9 @@ yet is listed in ``signoff/pending``.
      - A lost clk pulse wrapped the 13-bit code to a wrong small value.
      - minor
      - Full-width subtraction saturating at 8191, valid low after start and on a lap difference over 21.
-     - Written in the logic. The Icarus cases with a removed clk pulse and a 5 us gap come with the Icarus
-       bench (pending).
+     - ``logic`` bench (Icarus, row logic_bench): one clk pulse removed at twelve ring speeds, gaps up to
+       5 us, and gaps that wrap the lap counter, which a gap watch on the lap clock now reads as full scale
+       with valid low (doc/logic.md). The planted fault ``lap_guard_window`` is caught there.
    * - DR10
      - Settling and twelvefold chain units written as instances made each converter run too long for CI.
      - major

@@ -209,12 +209,12 @@ def testmode_error_pct(pairs, period):
     return max(errors)
 
 
-def frequency(time, wave, level, after):
-    """Mean frequency after a time, from a straight line through the rising and the falling edges, which
-    weighs every edge alike. The divided lap clock is high and low for four laps each, so its two edges
-    split the period exactly."""
+def frequency(time, wave, level, after, before=float("inf")):
+    """Mean frequency between two times, from a straight line through the rising and the falling edges,
+    which weighs every edge alike. The divided lap clock is high and low for four laps each, so its two
+    edges split the period exactly."""
     edges = np.sort(np.concatenate([crossings(time, wave, level, rising) for rising in (True, False)]))
-    edges = edges[edges >= after]
+    edges = edges[(edges >= after) & (edges < before)]
     if len(edges) < 3:
-        raise BadDump(f"fewer than three edges after {after * 1e9:.0f} ns")
+        raise BadDump(f"fewer than three edges between {after * 1e9:.0f} and {before * 1e9:.0f} ns")
     return float(np.polyfit(edges - edges[0], np.arange(len(edges)), 1)[0]) / 2

@@ -6,17 +6,22 @@ import subprocess
 from pathlib import Path
 
 from . import codes, convert
-from .waves import BadDump, analysis_seconds, report
+from .waves import BadDump, analysis_seconds, crossings, report
 
-# name, vsense, vforce, test pin, stop time; the longer test-mode runs first
+# name, vsense, vforce, test pin, stop time; the longer test-mode run first
 CASES = [
-    ("test_075", 0.80, 0.75, 1, 500),
-    ("test_085", 0.80, 0.85, 1, 500),
+    ("test", 0.80, 0.75, 1, 800),
     ("normal_075", 0.75, 0.80, 0, 420),
     ("normal_080", 0.80, 0.75, 0, 420),
     ("normal_085", 0.85, 0.80, 0, 420),
 ]
-# One ngspice run a worker, all five at once, so that a corner takes as long as its longest run
+# In test mode the force pin steps from 0.75 to 0.85 V, upwards because the pass device brings vring up
+# while only the ring's current would take it down. At slow and 0.75 V the divided lap clock changes level
+# every 90 ns or so, three of its edges must fall in each level, and vring takes about 150 ns to settle
+# after the 0.1 V step.
+FORCE_SECOND = 0.85
+FORCE_STEP_NS = 450
+# One ngspice run a worker, all at once, so that a corner takes as long as its longest run
 WORKERS = len(CASES)
 # The five runs yield the processor to single-deck benches running beside them, whose one run each would
 # otherwise wait behind fifteen transfer runs; this changes when a run finishes, not what it computes.
@@ -35,6 +40,8 @@ def deck(template, root, header, netlist, vsense, vforce, test, stop):
     start = vforce if test else vsense
     settings = [f".param vin = {vsense}", f".param vforce = {vforce}", f".param testmode = {test}",
                 f".param stop_ns = {stop}", f".param vring_initial = {start}", f".param tap_high = {start}"]
+    if test:
+        settings += [f".param vforce_second = {FORCE_SECOND}", f".param vforce_step_ns = {FORCE_STEP_NS}"]
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", body, *settings, ".end", ""])
 
 
@@ -61,6 +68,21 @@ def simulate(folder, text):
     return folder
 
 
+def test_frequencies(dump, found, vdd):
+    """The divided lap clock's frequency at each force level, each read once vring has settled there."""
+    time, clock = dump["time"], dump["v(test_clk)"]
+    started = crossings(time, dump["v(start)"], vdd / 2)
+    if len(started) != 1:
+        raise BadDump(f"start rose {len(started)} times")
+    step = FORCE_STEP_NS * 1e-9
+    quiet = []
+    for begin, end in ((started[0], step), (step, float("inf"))):
+        inside = [sample for sample in found if sample.opens > begin and sample.opens + sample.length < end]
+        quiet.append(codes.settled(time, dump["v(vring)"], inside, convert.SETTLE_BAND).edge)
+    return {"low_hz": codes.frequency(time, clock, vdd / 2, after=quiet[0], before=step),
+            "high_hz": codes.frequency(time, clock, vdd / 2, after=quiet[1])}
+
+
 def main():
     root = Path.cwd()
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -78,14 +100,15 @@ def main():
     results, cpu = {}, 0.0
     for name, folder in folders.items():
         dump, found = convert.load(folder, vdd)
-        quiet, results[name] = convert.figures(dump, found, vdd)
         cpu += analysis_seconds((folder / "run.log").read_text())
-        if name.startswith("test"):
-            results[name]["test_hz"] = codes.frequency(dump["time"], dump["v(test_clk)"], vdd / 2, after=quiet)
+        if name == "test":
+            results[name] = test_frequencies(dump, found, vdd)
+        else:
+            _, results[name] = convert.figures(dump, found, vdd)
 
     levels = [0.75, 0.80, 0.85]
     means = [results[f"normal_{round(level * 100):03d}"]["mean_code"] for level in levels]
-    pairs = [(results["test_075"]["test_hz"], means[0]), (results["test_085"]["test_hz"], means[2])]
+    pairs = [(results["test"]["low_hz"], means[0]), (results["test"]["high_hz"], means[2])]
     normal = [results[f"normal_{round(level * 100):03d}"] for level in levels]
     figures = {
         "code_error": results["normal_080"]["code_error"],

@@ -17,7 +17,6 @@ module grey_ring_logic (
     output logic        start
 );
 
-    localparam logic [30:0] STOPPED_WORD = 31'h5555_5555;
     localparam int unsigned MAX_LAPS = 21;
     localparam int unsigned HOLD_SAMPLES = 3;
 
@@ -135,9 +134,13 @@ module grey_ring_logic (
         logic [9:0]  last_lap;
         logic [16:0] span;
 
+        // The word resets to zero rather than to the stopped pattern: the kit has no set-only flip-flop, and
+        // bits that reset to one would each get an inverter on D, so the even t nets would see a different
+        // load from the odd ones. The first ck edge after reset loads the stopped ring before any clk edge
+        // reads the word.
         always_ff @(posedge ck[k] or negedge reset_n) begin
             if (!reset_n) begin
-                word          <= STOPPED_WORD;
+                word          <= '0;
                 sampled_count <= '0;
                 sampled_copy  <= '0;
             end else begin

@@ -28,3 +28,21 @@ def test_deck_sets_the_level_and_mode_after_the_shared_body():
 def test_a_deck_without_end_fails():
     with pytest.raises(BadDump):
         transfer.deck("title\n.include x\n", ROOT, "h", "n", 0.8, 0.8, 0, 480)
+
+
+def test_test_mode_reads_each_force_level_after_it_settles():
+    import numpy as np
+    import synthetic
+
+    step = transfer.FORCE_STEP_NS * 1e-9
+
+    def laps(moments):
+        moments = np.asarray(moments, dtype=float)
+        low = 60e6 * np.clip(moments - 50e-9, 0, None)
+        return np.where(moments < step, low, 60e6 * (step - 50e-9) + 110e6 * (moments - step))
+
+    dump = synthetic.run(frequency=60e6, ramp=0, stop=730e-9, laps_of=laps)
+    found = synthetic.samples(dump)
+    figures = transfer.test_frequencies(dump, found, 1.2)
+    assert figures["low_hz"] == pytest.approx(60e6 / 8, rel=2e-3)
+    assert figures["high_hz"] == pytest.approx(110e6 / 8, rel=2e-3)

@@ -64,26 +64,27 @@ Two commands set up and check a fresh machine:
 | Target | What it runs | Time on this machine |
 |---|---|---|
 | `make typ` | the convert bench at tt | about 12 min |
-| `make corners` | transfer, ring, words, loop and supply at slow, tt and fast | about 2 h on 3 cores |
-| `make mc` | 20 mismatch samples of the ring, chain and ck shifters on the real buffer | about 15 min on 8 cores |
-| `make testmode` | the transfer bench, which holds the forced-pin runs at 0.75 and 0.85 V | about 20 min |
+| `make corners` | transfer, ring, words, loop and supply at slow, tt and fast | about 1.5 h on 3 cores |
+| `make mc` | 20 mismatch samples of the ring, chain and ck shifters on the real buffer | about 10 min on 8 cores |
+| `make testmode` | the transfer bench, which holds the forced-pin run stepped from 0.75 to 0.85 V | about 15 min on 4 cores |
 | `make layout`, `make lvs`, `make pex` | draw the ring and the chain, match and extract them | under a minute |
+| `make model-sndr` | the model bench at the fast corner | about 5 min |
+| `make loop-step` | the loop's transient step with the ring running | about 5 min |
+| `make logic` | the Icarus bench and reset test of the logic around the model | about 1 min |
+| `make flow` | the stock OpenROAD flow of the logic, and `benches/routed_loads.cir` | about 10 min on 2 cores |
+| `make datasheet` | doc/datasheet.md and its plots from the last `make check` | seconds |
 | `make crossings` | loop, words and nominal mc at six crossings of benches/crossings.toml | about 1 h |
-| `make check` | pytest, then `signoff run` on signoff/ring.toml, signoff/edge_chain.toml and signoff/grey_ring.toml | over 45 min (see below) |
+| `make check` | pytest, then `signoff run` on signoff/ring.toml, signoff/edge_chain.toml and signoff/grey_ring.toml | CHECK_TIME |
 
-The clean-clone check of commit b88a963 was still running its converter benches 45 minutes in, so CI is
-near or over the 60 minutes allowed on 8 cores; doc/failures.md gives the cause. CPU time of one run, from
-the runs above: convert 780 s at tt and 690 to 900 s at slow and fast, startup and
-startup_early about 1140 s at fast, reset_phases 670 s, one mismatch sample about 150 s, words 60 to 85 s,
-the ring bench 3 to 6 min, the loop bench about 4 min. The transfer bench runs five converter decks at once.
+BENCH_TIMES
 
 The project needs `signoff`, the sign-off command installed on the design machine, besides ngspice with
-XSPICE, Icarus Verilog, Yosys with its built-in slang reader, KLayout with its Python module, Magic and
-netgen, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run signoff/grey_ring.toml` simulates every bench
-at every corner and holds each figure to the specification's rows. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. A row that is not met yet stands in `signoff/pending` with its figure and the
-reason. `.ci/run` installs what the checks use and calls `make check`, which prints `signoff/pending` and its
-own elapsed time at the end.
+XSPICE, Icarus Verilog, Yosys with its built-in slang reader, OpenROAD with OpenSTA and the OpenROAD flow
+scripts under `$FLOW_HOME`, KLayout with its Python module, Magic and netgen, and the IHP SG13G2 PDK under
+`$PDK_ROOT`. `signoff run signoff/grey_ring.toml` simulates every bench at every corner and holds each
+figure to the specification's rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. A
+row that is not met yet stands in `signoff/pending` with its figure and the reason. `.ci/run` installs what
+the checks use and calls `make check`, which prints `signoff/pending` and its own elapsed time at the end.
 
 ## Files
 
@@ -92,11 +93,14 @@ own elapsed time at the end.
 | spice/ | The five blocks, one subcircuit each, and `grey_ring_core.spice`, which wires them as on the chip |
 | layout/ | The KLayout script that draws the ring and the chain, its picture script and make fragment |
 | rtl/ | The conversion logic in SystemVerilog |
+| model/ | The real-number model of the converter, run by Icarus around the same RTL |
+| tb/ | The Icarus bench and reset test of the logic |
+| flow/ | The script, configuration and constraints of the logic's OpenROAD flow |
 | benches/ | ngspice decks; `converter.cir` is the whole converter that the convert, transfer, supply, power and start-up decks include |
 | greyring/ | Measurement code that reads the runs and prints their figures |
 | tests/ | pytest cases for the measurement code, with their inputs in `tests/cases/`, and the planted faults |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
-| doc/ | The design review table, the crossing runs, the design failures and the layout pictures |
+| doc/ | The datasheet, the design review table, the crossing runs, the design failures, the model, logic and flow notes, and the layout pictures |
 
 ## Clock and ports
 

@@ -10,20 +10,31 @@ those runs are in `benches/crossings.toml`, and `make crossings` runs them.
 
 The words bench (input mux, ring buffer, drawn ring and the 31 tap shifters at 0.80 V) runs in CI at the
 four supply and temperature combinations of every process corner, so it covers ss at 125 C and at 1.32 V
-and ff at -40 C and at 1.08 V. The figures below come from `signoff sim` runs of the present netlists; CI's
-own figures for all twelve are in the sign-off report.
+and ff at -40 C and at 1.08 V. CI's figures for all twelve are in the sign-off report.
 
-| Case | Bench | Figure | Command |
+The loop bench (ring buffer against the running and the stopped drawn ring) and the mismatch bench at
+nominal (ring, chain and ck shifters on the real buffer, each ck edge against the ring's own phase) ran
+once at each crossing of `benches/crossings.toml` with `make crossings` on the present netlists. The
+crossing corners take the process corner's resistor and capacitor corners unless the case swaps them.
+
+| Case | Bench | Figure | Row |
 |---|---|---|---|
-| ss, 125 C, 1.08 V | words | 62 words, no bubble, skew -0.195 unit | `signoff sim signoff/grey_ring.toml words --corner slow --at temp=125 --at vdd=1.08` |
-| ff, -40 C, 1.32 V | words | 62 words, no bubble, skew +0.130 unit | `signoff sim signoff/grey_ring.toml words --corner fast --at temp=-40 --at vdd=1.32` |
-| slow | loop | 68.8 deg running at 10.8 MHz, 81.3 deg stopped | `signoff sim signoff/grey_ring.toml loop --corner slow` |
-| fast | loop | 66.0 deg running at 11.0 MHz, 86.5 deg stopped | `signoff sim signoff/grey_ring.toml loop --corner fast` |
+| ss, 125 C, 1.08 V (slow_hot) | loop | 76.0 deg running, 87.2 deg stopped, crossover 6.74 MHz | loop_crossover missed |
+| ss, 125 C, 1.08 V (slow_hot) | mc | banks -0.037, -0.080, -0.035 unit | within 0.125 |
+| ff, -40 C, 1.32 V (fast_cold) | loop | 57.0 deg running, 82.6 deg stopped, crossover 17.2 MHz | met |
+| ff, -40 C, 1.32 V (fast_cold) | mc | banks -0.022, -0.070, -0.113 unit | within 0.125 |
+| ss, -40 C, 1.32 V (slow_high_supply) | loop | 63.7 deg running, 81.5 deg stopped, crossover 12.7 MHz | met |
+| ss, -40 C, 1.32 V (slow_high_supply) | mc | the operating point converged by no method | not measured |
+| ff, 125 C, 1.08 V (fast_low_supply) | loop | 71.2 deg running, 88.7 deg stopped, crossover 9.65 MHz | loop_crossover missed |
+| ff, 125 C, 1.08 V (fast_low_supply) | mc | banks -0.031, -0.107, -0.199 unit | edge spacing missed |
+| ss, -40 C, 1.08 V, cap bcs (slow_cap_bcs) | loop | 68.2 deg running, 82.9 deg stopped, crossover 11.3 MHz | met |
+| ff, 125 C, 1.32 V, cap wcs (fast_cap_wcs) | loop | 65.7 deg running, 88.4 deg stopped, crossover 11.2 MHz | met |
 
-## What was not run
+The command for each is `signoff sim benches/crossings.toml BENCH --corner CASE`, with `--samples 0` for
+the mismatch bench. The mismatch runs with the capacitor corners swapped had not finished when this table
+was written.
 
-The loop bench and the nominal mismatch bench were not run at ss 125 C, ff -40 C, ss -40 C 1.32 V and ff
-125 C 1.08 V, and no bench was run with the capacitor corners swapped (cap bcs at ss, cap wcs at ff). The
-corners therefore do not count as closed, and `crossings` stands in `signoff/pending`. The chain's loads
-mix NMOS gates and cap_cmim in different shares on different nodes, so the swapped capacitor corners are
-the case most likely to move the ck edges (design review, CR4).
+Two rows miss at the crossings. The loop's crossover falls under 10 MHz at 125 C with the supply at 1.08 V,
+at ss (6.7 MHz) and at ff (9.7 MHz), where the OTA's fixed tail current gives the least gm. The phase margin holds everywhere, so the loop is stable there and settles more slowly.
+The edge spacing at ff, 125 C, 1.08 V reads like the fast corner's, where the chain runs ahead of the ring
+(doc/failures.md, "Chain against the ring over process"). Both stand in `signoff/pending` under crossings.

@@ -54,13 +54,13 @@ repairs timing at both corners, in place of the flow's own repair in CTS.
 
 ## Results
 
-From `make flow` (equal to `signoff sim signoff/grey_ring.toml flow --corner tt --out build/f`), 8.5 min
-of wall time and 15 min of CPU on 2 threads:
+From `make flow` on the RTL with the gap watch and with bank words that reset to zero, 13 min of wall
+time on 2 threads while other jobs shared the machine:
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
-| Worst setup slack | 0.317 ns | 0.727 ns | at least 0 |
-| Worst hold slack | 0.293 ns | 0.124 ns | at least 0 |
+| Worst setup slack | 0.179 ns | 0.673 ns | at least 0 |
+| Worst hold slack | 0.268 ns | 0.113 ns | at least 0 |
 | Routing violations | 0 | | 0 |
 | Antenna violations | 0 | 0 | 0 |
 
@@ -73,19 +73,19 @@ the wire delay from the pin to the farthest clock pin of the bank.
 
 | Net | Delay at fast | Routed load at typical |
 |---|---|---|
-| ck[0] | 7.14 ps | 174.0 fF |
-| ck[1] | 7.10 ps | 173.5 fF |
-| ck[2] | 7.22 ps | 176.3 fF |
-| ck[3] | 7.12 ps | 174.4 fF |
-| Spread | 0.12 ps (limit 0.01 unit, 0.6 ps) | |
+| ck[0] | 7.24 ps | 175.5 fF |
+| ck[1] | 7.15 ps | 175.0 fF |
+| ck[2] | 7.12 ps | 174.6 fF |
+| ck[3] | 7.44 ps | 180.7 fF |
+| Spread | 0.32 ps (limit 0.01 unit, 0.6 ps) | |
 
 Within one column the delay grows from about 1.1 ps at the bottom row to 7.2 ps at the top, so the
 registers of t[0] and t[30] sample about 4 ps (0.07 unit at fast) apart. This is the same in every bank.
 
-The routed loads of the t nets fall into two groups, because of the reset values of the bank words (see
-below). The even nets carry one inverter and the dummy buffer at the pin (7.4 to 11.0 fF), and the odd nets
-run through the four columns to four D pins (15.6 to 23.3 fF). `benches/routed_loads.cir` holds every net's
-value, to replace the estimates in `benches/converter.cir` (15 fF for each t net, 120 fF for each ck net).
+Every t net now runs through the four columns to four D pins and the dummy buffer at its pin, and its routed
+load is 16.0 to 21.1 fF. `benches/routed_loads.cir` holds every net's value, and the converter decks include
+it in place of the earlier estimates (15 fF for each t net, 120 fF for each ck net). The mismatch, ring and
+words benches keep the estimates.
 
 ## Power
 
@@ -107,9 +107,10 @@ seconds. The flow prints the same figure for the routed netlist with its extract
 | Clock | 0.01 mW | 0.15 mW |
 | Total | 1.19 mW | 1.65 mW |
 
-The power bench (`signoff sim signoff/grey_ring.toml power --corner tt --out build/p`, 9.8 min of CPU)
-gives analog_mw = 0.459 from the deck and logic_mw = 1.188 from the post script, so total_mw = 1.646
-against the row's 0.8 mW. The row is not met.
+The power bench (`signoff sim signoff/grey_ring.toml power --corner tt --out build/p`, 9.8 min of CPU, on
+the RTL before the gap watch) gave analog_mw = 0.459 from the deck and logic_mw = 1.188 from the post
+script, so total_mw = 1.646 against the row's 0.8 mW. The routed logic with the gap watch reads 1.91 mW in
+the flow. The row is not met.
 
 The post script reads low by about 0.46 mW, which is the routed wiring (0.32 mW) and the two clock trees
 (0.13 mW). Both are far
@@ -119,10 +120,10 @@ the sum and saturation logic most of the rest.
 
 ## Open points
 
-- Every bank word register that resets to 1 (`STOPPED_WORD`) becomes a reset flip-flop with an inverter on
-  its D and Q, because sg13g2 has no flip-flop with a set only. Those taps reach their four banks one
-  inverter later than the odd taps, and their nets carry a different load. A bank word that resets to
-  zero, or has no reset, puts every tap straight onto four D pins.
+- The bank words used to reset to the stopped pattern, and every bit that reset to 1 became a reset
+  flip-flop with an inverter on its D and Q, because sg13g2 has no flip-flop with a set only. Those taps
+  reached their banks one inverter later and carried about half the load of the others. The words now
+  reset to zero (the first ck edge after reset loads the stopped ring before any clk edge reads them).
 - The die is sized by a core utilisation of 40% and the placer packs the cells to the lower left. The area
   has not been trimmed.
 - ORFS's `make lvs` fails as installed and is not run.
