@@ -5,7 +5,7 @@ SIGNOFF := signoff
 JOBS ?= 8
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: typ corners crossings mc testmode logic-build synth test check clean
+.PHONY: typ corners crossings mc testmode model-sndr logic-build synth test check clean
 
 include layout/layout.mk
 
@@ -47,6 +47,10 @@ mc: build/logic.vvp layout
 # the transfer bench holds the forced-pin runs at 0.75 and 0.85 V
 testmode: build/logic.vvp layout
 	$(SIGNOFF) sim $(CONFIG) transfer --corner tt --out build/testmode -j 1
+
+# the long tone through the model at its worst corner (slow, where the ring swings least)
+model-sndr: build/logic.vvp layout
+	$(SIGNOFF) sim $(CONFIG) model --corner slow --out build/model-sndr
 
 test:
 	python3 -m pytest -q tests

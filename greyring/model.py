@@ -15,10 +15,12 @@ from .waves import BadDump, analysis_seconds, crossings, read, report
 
 RATE = 25e6
 PERIOD = 1 / RATE
-# Sense levels that the table must cover, with room for the tone
-TABLE_LOW, TABLE_HIGH = 0.74, 0.86
-# Laps this close after a clk edge see the chain's dip on vring and stay out of the table
-EDGE_QUIET = 12e-9
+# vring levels that the table must cover: the eleven levels' ends
+TABLE_LOW, TABLE_HIGH = 0.745, 0.85
+# Stretch of the ring deck at 0.73 V where the unit delays and the current are read
+FLAT = (12e-9, 50e-9)
+# Level at which the running ring loads the buffer in the loop deck
+LOAD_LEVEL = 0.80
 # Buffer model step and the model's settling before counted samples
 STEP = 0.5e-9
 WARM_SAMPLES = 100
@@ -82,6 +84,21 @@ def simulate(folder, name, text):
     return folder
 
 
+def read_sweep(path, names):
+    """{vector name: array} from a frequency-domain dump written with wr_vecnames."""
+    lines = Path(path).read_text().split("\n")
+    header = lines[0].split() if lines else []
+    if header[:1] != ["frequency"] or any(name not in header for name in names):
+        raise BadDump(f"{path}: the first line must name frequency and {', '.join(names)}")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise BadDump(f"{path}: a value is not a number") from None
+    if table.ndim != 2 or table.shape[1] != len(header) or len(table) < 10 or not np.all(np.isfinite(table)):
+        raise BadDump(f"{path}: the table is short, ragged or not finite")
+    return {name: table[:, header.index(name)] for name in header}
+
+
 def printed(log, name):
     found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
     if len(found) != 1:
@@ -107,60 +124,55 @@ def slew(time, tap, vring, after, before):
 
 # tables from the transistor runs
 
+def chain_tables(folder):
+    dump = read(folder / "chain.dump")
+    time, vring = dump["time"], dump["v(vring)"]
+    taps = [dump[f"v(tap{tap})"] for tap in range(ringtable.STAGES)]
+    half = 0.5 * np.max(dump["v(clk)"])
+    clk = crossings(time, dump["v(clk)"] - half, 0.0)
+    if len(clk) != 2:
+        raise BadDump(f"clk rose {len(clk)} times where the deck has two rises")
+    cks = [crossings(time, dump[f"v(ck{bank})"] - half, 0.0) for bank in range(4)]
+    offsets, base = ringtable.bank_offsets(time, taps, vring, clk[1], cks)
+    return {"offsets": offsets, "base": base}
+
+
 def ring_tables(folder):
     dump = read(folder / "ring.dump")
     time, vring = dump["time"], dump["v(vring)"]
     taps = [dump[f"v(tap{tap})"] for tap in range(ringtable.STAGES)]
-    clk = crossings(time, dump["v(clk)"] - 0.5 * np.max(dump["v(clk)"]), 0.0)
-    if len(clk) != 2:
-        raise BadDump(f"clk rose {len(clk)} times where the deck has two rises")
-    levels, delays = [], []
-    for after, before in ((5e-9, clk[0] - 1e-9), (clk[1] + EDGE_QUIET, np.inf)):
-        found = ringtable.laps(time, taps[0], vring, after, before)
-        levels.append(found[0])
-        delays.append(found[1])
-    levels, delays = np.concatenate(levels), np.concatenate(delays)
+    levels, delays = ringtable.laps(time, taps[0], vring, after=5e-9)
     if levels.min() > TABLE_LOW or levels.max() < TABLE_HIGH:
         raise BadDump(f"the laps cover vring from {levels.min():.3f} to {levels.max():.3f} V only")
     fit = ringtable.delay_fit(levels, delays)
     scatter = float(np.max(np.abs(fit[0](levels - fit[1]) / delays - 1)))
-    cks = [crossings(time, dump[f"v(ck{bank})"] - 0.5 * np.max(dump["v(clk)"]), 0.0) for bank in range(4)]
-    offsets, base = ringtable.bank_offsets(time, taps, vring, clk[1], cks)
-    quiet = (time > clk[1] + EDGE_QUIET) & (time < clk[1] + EDGE_QUIET + 10e-9)
-    edge_slew = slew(time, taps[5], vring, clk[1] + EDGE_QUIET, clk[1] + EDGE_QUIET + 10e-9)
-    return {"fit": fit, "scatter": scatter, "offsets": offsets, "base": base, "slew": edge_slew,
-            "low": float(levels.min()), "high": float(levels.max()), "vring_quiet": float(np.mean(vring[quiet]))}
 
-
-def mismatch_tables(folder):
-    dump = read(folder / "mismatch.dump")
-    time, vring = dump["time"], dump["v(vring)"]
-    taps = [dump[f"v(tap{tap})"] for tap in range(ringtable.STAGES)]
-    settled = 20e-9
-    delays = ringtable.unit_delays(time, taps, vring, after=settled)
+    # unit delays, slope and current on the flat stretch at 0.80 V
+    flat = (time > FLAT[0]) & (time < FLAT[1])
+    unit = ringtable.unit_delays(time, taps, vring, *FLAT)
     idle = printed((folder / "run.log").read_text(), "buffer_idle_ua") * 1e-6
-    late = time > settled
-    current = float(-np.trapezoid(dump["i(vbuffer_supply)"][late], time[late]) / np.ptp(time[late])) - idle
+    current = float(-np.trapezoid(dump["i(vbuffer_supply)"][flat], time[flat]) / np.ptp(time[flat])) - idle
     if current <= 0:
         raise BadDump("the running ring draws no current from the buffer")
-    return {"mismatch": ringtable.mismatch(delays), "current": current,
-            "vring": float(np.mean(vring[late]))}
+    return {"fit": fit, "scatter": scatter, "low": float(levels.min()), "high": float(levels.max()),
+            "mismatch": ringtable.mismatch(unit), "current": current, "vring": float(np.mean(vring[flat])),
+            "slew": slew(time, taps[5], vring, *FLAT)}
 
 
 def loop_tables(folder, step):
-    frequency_dump = read(folder / "response.dump")
-    frequency = frequency_dump["time"]
-    gain = frequency_dump["gain_re"] + 1j * frequency_dump["gain_im"]
+    sweep = read_sweep(folder / "response.dump", ["gain_re", "gain_im"])
+    frequency = sweep["frequency"]
+    gain = sweep["gain_re"] + 1j * sweep["gain_im"]
     numerator, denominator, error = response.best_fit(frequency, gain)
-    noise = read(folder / "buffer_noise.dump")
+    noise = read_sweep(folder / "buffer_noise.dump", ["inoise_spectrum", "onoise_spectrum"])
     log = (folder / "run.log").read_text()
-    band = noise["time"] <= BAND_HZ
-    vring_noise = float(np.sqrt(np.trapezoid(noise["onoise_spectrum"][band] ** 2, noise["time"][band])))
+    band = noise["frequency"] <= BAND_HZ
+    vring_noise = float(np.sqrt(np.trapezoid(noise["onoise_spectrum"][band] ** 2, noise["frequency"][band])))
     return {"numerator": numerator, "denominator": denominator, "fit_error": error,
             "state_space": response.discrete(numerator, denominator, step),
             "offset": printed(log, "vring_op") - response.low_frequency_gain(frequency, gain) * printed(log, "vsense_op"),
-            "noise_frequency": noise["time"], "noise_density": noise["inoise_spectrum"],
-            "vring_noise": vring_noise, "unit_noise": printed(log, "unit_noise_v"),
+            "noise_frequency": noise["frequency"], "noise_density": noise["inoise_spectrum"],
+            "vring_noise": vring_noise,
             "bandwidth": float(frequency[np.argmax(np.abs(gain) < np.abs(gain[0]) / np.sqrt(2))])}
 
 
@@ -254,41 +266,46 @@ def main():
     out = Path(os.environ["SIGNOFF_DIR"])
     netlist_text = netlist.read_text()
 
-    # ring with the chain, and the ring under mismatch, side by side
+    # ring under mismatch, and the chain on the nominal ring, side by side
     mismatched = out / "mismatch_header.spice"
     mismatched.write_text(mismatch_header(header.read_text(), MISMATCH_SEED))
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        ring_job = pool.submit(simulate, out / "ring", "ring", deck(Path("benches/model_ring.sp").read_text(), header, netlist))
-        mismatch_job = pool.submit(simulate, out / "mismatch", "mismatch",
-                                   deck(Path("benches/model_mismatch.sp").read_text(), mismatched, netlist))
-        ring_folder, mismatch_folder = ring_job.result(), mismatch_job.result()
+        ring_job = pool.submit(simulate, out / "ring", "ring", deck(Path("benches/model_ring.sp").read_text(), mismatched, netlist))
+        chain_job = pool.submit(simulate, out / "chain", "chain", deck(Path("benches/model_chain.sp").read_text(), header, netlist))
+        ring_folder, chain_folder = ring_job.result(), chain_job.result()
     ring = ring_tables(ring_folder)
-    unit = mismatch_tables(mismatch_folder)
+    chain = chain_tables(chain_folder)
 
     # buffer response and noise, loaded by the running ring's current and conductance
+    # The ring's charge a lap goes with vring, so its current goes with vring over the unit delay. That
+    # carries the current read at 0.73 V to 0.80 V and gives its slope there.
     polynomial, centre = ring["fit"]
-    level = unit["vring"]
-    delay = polynomial(level - centre)
-    conductance = unit["current"] * (1 / level - polynomial.deriv()(level - centre) / delay)
+    delay = polynomial(LOAD_LEVEL - centre)
+    current = ring["current"] * LOAD_LEVEL / ring["vring"] * polynomial(ring["vring"] - centre) / delay
+    conductance = current * (1 / LOAD_LEVEL - polynomial.deriv()(LOAD_LEVEL - centre) / delay)
     if conductance <= 0:
         raise BadDump("the ring's conductance on vring is not positive")
     settings = [f".param load_resistance = {1 / conductance:.6g}",
-                f".param load_level = {level - unit['current'] / conductance:.6g}", *unit_subckt(netlist_text)]
-    loop_folder = simulate(out / "loop", "loop", deck(Path("benches/model_loop.sp").read_text(), header, netlist, settings))
+                f".param load_level = {LOAD_LEVEL - current / conductance:.6g}"]
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        loop_job = pool.submit(simulate, out / "loop", "loop", deck(Path("benches/model_loop.sp").read_text(), header, netlist, settings))
+        unit_job = pool.submit(simulate, out / "unit", "unit",
+                               deck(Path("benches/model_unit.sp").read_text(), header, netlist, unit_subckt(netlist_text)))
+        loop_folder, unit_folder = loop_job.result(), unit_job.result()
     loop = loop_tables(loop_folder, STEP)
-    jitter = loop["unit_noise"] / ring["slew"]
+    jitter = printed((unit_folder / "run.log").read_text(), "unit_noise_v") / ring["slew"]
 
     # model files
     models = out / "model"
     models.mkdir(exist_ok=True)
     write_buffer(models / "buffer.txt", loop["state_space"], loop["offset"], STEP)
     write_table(models / "delay_table.txt", ring["fit"], 0.70, 0.90)
-    (models / "mismatch.txt").write_text("".join(f"{value:.6f}\n" for value in unit["mismatch"]))
-    errors = ringtable.offset_errors(ring["offsets"])
+    (models / "mismatch.txt").write_text("".join(f"{value:.6f}\n" for value in ring["mismatch"]))
+    errors = ringtable.offset_errors(chain["offsets"])
     (models / "chain_error.txt").write_text("".join(f"{value:.6f}\n" for value in errors))
     binary = compile_model(models)
     common = ["+buffer=buffer.txt", "+delay_table=delay_table.txt", "+ring_mismatch=mismatch.txt",
-              "+chain_error=chain_error.txt", f"+chain_base={ring['base'] * 1e9:.6f}",
+              "+chain_error=chain_error.txt", f"+chain_base={chain['base'] * 1e9:.6f}",
               f"+ring_jitter={jitter * 1e9:.6e}", f"+ring_seed={JITTER_SEED}"]
 
     def noise(count):
@@ -312,7 +329,7 @@ def main():
     slow_amplitude = spectrum.tone_amplitude(tone_record, TONE_HZ, RATE)
     fast_amplitude = spectrum.tone_amplitude(fast_record, FAST_TONE_HZ, RATE)
 
-    cpu = sum(analysis_seconds((folder / "run.log").read_text()) for folder in (ring_folder, mismatch_folder, loop_folder))
+    cpu = sum(analysis_seconds((folder / "run.log").read_text()) for folder in (ring_folder, chain_folder, loop_folder, unit_folder))
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return {
         "sndr_db": spectrum.sndr_db(tone_record, TONE_HZ, RATE, BAND_HZ),
@@ -320,9 +337,12 @@ def main():
         "min_step": min(upper - lower for lower, upper in zip(means, means[1:])),
         "sensitivity_uv": (LEVELS[-1] - LEVELS[0]) / (means[-1] - means[0]) * 1e6,
         "chain_error_units": float(np.max(np.abs(errors))),
-        "chain_base_ns": ring["base"] * 1e9,
-        "unit_mismatch_pct": float(np.std(unit["mismatch"]) * 100),
-        "ring_current_ua": unit["current"] * 1e6,
+        "chain_base_ns": chain["base"] * 1e9,
+        "unit_mismatch_pct": float(np.std(ring["mismatch"]) * 100),
+        "ring_current_ua": current * 1e6,
+        "ring_conductance_us": conductance * 1e6,
+        "table_low_v": ring["low"],
+        "table_high_v": ring["high"],
         "table_scatter_pct": ring["scatter"] * 100,
         "ring_mhz_080": 1e-6 / (ringtable.UNITS * float(polynomial(0.80 - centre))),
         "buffer_bandwidth_mhz": loop["bandwidth"] / 1e6,

@@ -58,8 +58,8 @@ def delay_table(fit, low, high, step=0.5e-3):
     return grid, values
 
 
-def unit_delays(time, taps, vring, after=0.0):
-    """Mean delay of each of the 31 units from its input tap's edge to its own, over the laps after a time.
+def unit_delays(time, taps, vring, after=0.0, before=np.inf):
+    """Mean delay of each of the 31 units from its input tap's edge to its own, over the laps between two times.
 
     Unit u drives tap u from tap u - 1, and unit 0 (the start gate) drives tap 0 from tap 30. Both edge
     directions are averaged, so the rise and fall delays of one unit count once each.
@@ -71,7 +71,7 @@ def unit_delays(time, taps, vring, after=0.0):
     for unit, tap in enumerate(taps):
         for rising in (True, False):
             for moment in _half_crossings(time, tap, vring, rising):
-                if moment > after:
+                if after < moment < before:
                     edges.append((moment, unit))
     edges.sort()
     sums, counts = np.zeros(STAGES), np.zeros(STAGES)
@@ -80,8 +80,8 @@ def unit_delays(time, taps, vring, after=0.0):
             raise BadDump(f"tap {unit} switched after tap {unit_before} at {second * 1e9:.3f} ns")
         sums[unit] += second - first
         counts[unit] += 1
-    if np.any(counts < 4):
-        raise BadDump("fewer than two laps to read the unit delays from")
+    if np.any(counts < 2):
+        raise BadDump("less than a lap to read the unit delays from")
     return sums / counts
 
 

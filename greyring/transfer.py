@@ -99,6 +99,9 @@ def main():
         "test_085_mhz": pairs[1][0] / 1e6,
         "cpu_s": cpu,
     }
+    from . import agreement
+    runs = [folders[f"normal_{round(level * 100):03d}"] for level in levels]
+    figures["model_error_pct"] = agreement.model_error_pct(runs, levels, figures["sensitivity_uv"], out / "agreement")
     return figures
 
 
