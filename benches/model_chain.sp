@@ -121,6 +121,8 @@ cck3 ck3 0 120f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* A plain op first, which converges by source stepping at slow where the transient's own op does not.
+op
 save v(vring) v(clk) v(ck0) v(ck1) v(ck2) v(ck3) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29) v(tap30)
 tran 10p $&stop 0 40p
 rusage time

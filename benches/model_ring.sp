@@ -1,13 +1,13 @@
 grey-ring model tables: unit delay against vring, each unit's delay under one mismatch draw, and the ring current
 
 * The buffer feeds the ring and its tap shifters. vsense holds 0.73 V until 50 ns, where the unit delays and
-* the ring current are read, and then steps to 0.92 V, which vring follows as fast as the loop allows. Every
+* the ring current are read, and then steps to 0.95 V, which vring follows as fast as the loop allows. Every
 * lap is one point of the table. The input never falls, because vring falls no faster than the ring's
 * current discharges the decap. The buffer has a supply of its own, so that its current less the idle current
 * read at the operating point (ring stopped, no sink) is the running ring's. The bench sink holds about that
 * current on vring until start at 2 ns.
 
-.param stop_ns = 120
+.param stop_ns = 135
 .csparam stop = {stop_ns * 1e-9}
 
 .option itl1=300 itl2=200
@@ -20,7 +20,7 @@ vss vss 0 0
 ibias vdd ibias 10u
 
 * input behind 10 kOhm, test pin low
-vsense sense_source 0 pwl(0 0.73 50n 0.73 51n 0.92)
+vsense sense_source 0 pwl(0 0.73 50n 0.73 51n 0.95)
 rsense sense_source vsense 10k
 vforce force_source 0 0.80
 rforce force_source vforce 10k

@@ -2,7 +2,8 @@
 
 // Behavioural edge-shift chain: each ck follows both edges of clk, 1.25 unit delays apart.
 module edge_chain_model #(
-    parameter real BASE_DELAY = 0.64
+    // clk to ck0 at tt and 0.80 V, as the model bench's chain deck reads it
+    parameter real BASE_DELAY = 0.735
 ) (
     input  logic       clk,
     input  real        unit_delay,
