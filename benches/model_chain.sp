@@ -7,7 +7,9 @@ grey-ring model tables: the edge chain's bank offsets against the ring's own pha
 .param stop_ns = 60
 .csparam stop = {stop_ns * 1e-9}
 
-.option itl1=300 itl2=200
+* A 1 GOhm shunt on every node lets the operating point converge at the slow corner, where it otherwise
+* fails by every method with the chain and the ring on one buffer. It draws about 1 nA a node.
+.option itl1=300 itl2=200 rshunt=1e9
 
 * supplies and bias
 vsupply vdd 0 {vdd}

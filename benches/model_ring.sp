@@ -10,7 +10,9 @@ grey-ring model tables: unit delay against vring, each unit's delay under one mi
 .param stop_ns = 135
 .csparam stop = {stop_ns * 1e-9}
 
-.option itl1=300 itl2=200
+* A 1 GOhm shunt on every node, as in the chain deck, helps the operating point converge. It draws about
+* 1 nA a node.
+.option itl1=300 itl2=200 rshunt=1e9
 
 * supplies and bias
 vsupply vdd 0 {vdd}

@@ -109,14 +109,16 @@ def printed(log, name):
     return value
 
 
-def slew(time, tap, vring, after, before):
-    """Mean slope of a tap through half of vring, in V/s, both edges."""
-    time, tap, vring = (np.asarray(x, dtype=float) for x in (time, tap, vring))
-    above = tap >= vring / 2
+def slew(time, taps, vring, after, before):
+    """Mean slope of the taps through half of vring, in V/s, both edges."""
+    time, vring = np.asarray(time, dtype=float), np.asarray(vring, dtype=float)
     slopes = []
-    for index in np.flatnonzero(above[:-1] != above[1:]):
-        if after < time[index] < before:
-            slopes.append(abs(tap[index + 1] - tap[index]) / (time[index + 1] - time[index]))
+    for tap in taps:
+        tap = np.asarray(tap, dtype=float)
+        above = tap >= vring / 2
+        for index in np.flatnonzero(above[:-1] != above[1:]):
+            if after < time[index] < before:
+                slopes.append(abs(tap[index + 1] - tap[index]) / (time[index + 1] - time[index]))
     if len(slopes) < 4:
         raise BadDump("too few tap edges to read the slope")
     return float(np.mean(slopes))
@@ -156,7 +158,7 @@ def ring_tables(folder):
         raise BadDump("the running ring draws no current from the buffer")
     return {"fit": fit, "scatter": scatter, "low": float(levels.min()), "high": float(levels.max()),
             "mismatch": ringtable.mismatch(unit), "current": current, "vring": float(np.mean(vring[flat])),
-            "slew": slew(time, taps[5], vring, *FLAT)}
+            "slew": slew(time, taps, vring, *FLAT)}
 
 
 def loop_tables(folder, step):
