@@ -48,9 +48,9 @@ mc: build/logic.vvp layout
 testmode: build/logic.vvp layout
 	$(SIGNOFF) sim $(CONFIG) transfer --corner tt --out build/testmode -j 1
 
-# the long tone through the model at its worst corner (slow, where the ring swings least)
+# the long tone through the model at its worst corner (fast, see doc/model.md)
 model-sndr: build/logic.vvp layout
-	$(SIGNOFF) sim $(CONFIG) model --corner slow --out build/model-sndr
+	$(SIGNOFF) sim $(CONFIG) model --corner fast --out build/model-sndr
 
 test:
 	python3 -m pytest -q tests

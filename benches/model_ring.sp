@@ -3,16 +3,14 @@ grey-ring model tables: unit delay against vring, each unit's delay under one mi
 * The buffer feeds the ring and its tap shifters. vsense holds 0.73 V until 50 ns, where the unit delays and
 * the ring current are read, and then steps to 0.95 V, which vring follows as fast as the loop allows. Every
 * lap is one point of the table. The input never falls, because vring falls no faster than the ring's
-* current discharges the decap. The buffer has a supply of its own, so that its current less the idle current
-* read at the operating point (ring stopped, no sink) is the running ring's. The bench sink holds about that
-* current on vring until start at 2 ns.
+* current discharges the decap. The buffer has a supply of its own, so that its current less its idle current
+* is the running ring's. The bench sink holds about that current on vring until start at 2 ns, and its own
+* meter gives the idle current as the buffer's current less the sink's before start.
 
 .param stop_ns = 135
 .csparam stop = {stop_ns * 1e-9}
 
-* A 1 GOhm shunt on every node, as in the chain deck, helps the operating point converge. It draws about
-* 1 nA a node.
-.option itl1=300 itl2=200 rshunt=1e9
+.option itl1=300 itl2=200
 
 * supplies and bias
 vsupply vdd 0 {vdd}
@@ -35,12 +33,12 @@ rstart start_source start 1k
 xmux vsense vforce test vin vdd vss input_mux
 xbuffer vin vring ibias vdd_buffer vss ring_buffer
 
-* ring current held by the bench until start, switched off for the idle operating point
+* ring current held by the bench until start
 .param isink_slow = 45u
 .param isink_typ = 77u
 .param isink_fast = 127u
-vsink sink_on 0 1
-bsink vring vss i = v(sink_on) * (temper < 0 ? {isink_slow} : (temper > 100 ? {isink_fast} : {isink_typ})) * max(v(vring), 0) / 0.8 * 0.5 * (1 - tanh((v(start) - 0.6) / 0.03))
+vsink_meter sink vss 0
+bsink vring sink i = (temper < 0 ? {isink_slow} : (temper > 100 ? {isink_fast} : {isink_typ})) * max(v(vring), 0) / 0.8 * 0.5 * (1 - tanh((v(start) - 0.6) / 0.03))
 
 * ring and tap shifters, t nets at their bank load
 xring vring start tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 vss ring
@@ -113,15 +111,12 @@ ct30 t30 0 15f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-alter vsink dc = 0
+* A plain op first, which converges by source stepping where the transient's own op may not.
 op
-let buffer_idle_ua = -1e6 * i(vbuffer_supply)
-print buffer_idle_ua
-alter vsink dc = 1
-save i(vbuffer_supply) v(vring) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29) v(tap30)
+save i(vbuffer_supply) i(vsink_meter) v(vring) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29) v(tap30)
 tran 10p $&stop 0 40p
 rusage time
-wrdata ring.dump i(vbuffer_supply) v(vring) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29) v(tap30)
+wrdata ring.dump i(vbuffer_supply) i(vsink_meter) v(vring) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29) v(tap30)
 .endc
 
 .end

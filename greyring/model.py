@@ -152,7 +152,10 @@ def ring_tables(folder):
     # unit delays, slope and current on the flat stretch at 0.80 V
     flat = (time > FLAT[0]) & (time < FLAT[1])
     unit = ringtable.unit_delays(time, taps, vring, *FLAT)
-    idle = printed((folder / "run.log").read_text(), "buffer_idle_ua") * 1e-6
+    stopped = (time > 0.5e-9) & (time < 1.9e-9)
+    if np.count_nonzero(stopped) < 2:
+        raise BadDump("the dump holds too few points before start")
+    idle = float(np.mean(-dump["i(vbuffer_supply)"][stopped] - dump["i(vsink_meter)"][stopped]))
     current = float(-np.trapezoid(dump["i(vbuffer_supply)"][flat], time[flat]) / np.ptp(time[flat])) - idle
     if current <= 0:
         raise BadDump("the running ring draws no current from the buffer")
