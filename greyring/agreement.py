@@ -36,7 +36,7 @@ def model_codes(folder, fit, gain, offset, low, high, inputs):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "buffer.txt").write_text(f"0 {model.STEP * 1e9:g}\n\n\n\n{gain:.17g}\n{offset:.17g}\n\n")
     margin = 0.005
-    model.write_table(folder / "delay_table.txt", fit, low - margin, high + margin)
+    model.write_table(folder / "delay_table.txt", fit, low - margin, high + margin, (low, high))
     binary = model.compile_model(folder)
     common = ["+buffer=buffer.txt", "+delay_table=delay_table.txt"]
     means = []

@@ -48,11 +48,15 @@ def delay_fit(levels, delays, degree=3):
     return np.polynomial.Polynomial.fit(levels - centre, delays, degree), centre
 
 
-def delay_table(fit, low, high, step=0.5e-3):
-    """Rows (vring, unit delay) on a fine grid, for the model's linear interpolation."""
+def delay_table(fit, low, high, measured=None, step=0.5e-3):
+    """Rows (vring, unit delay) on a fine grid, for the model's linear interpolation. Outside the measured
+    span the fit is carried on as a straight line with its end slope, rather than as a cubic."""
     polynomial, centre = fit
     grid = np.arange(low, high + step / 2, step)
-    values = polynomial(grid - centre)
+    first, last = measured if measured else (low, high)
+    slope = polynomial.deriv()
+    inside = np.clip(grid, first, last)
+    values = polynomial(inside - centre) + np.where(grid < first, slope(first - centre), slope(last - centre)) * (grid - inside)
     if np.any(values <= 0) or np.any(np.diff(values) >= 0):
         raise BadDump("the fitted unit delay does not fall steadily with vring over the table")
     return grid, values

@@ -194,3 +194,12 @@ def test_model_sensitivity_on_transfer_tables(tmp_path):
     found = 0.1 / (means[1] - means[0]) * 1e6
     assert agreement.error_pct(found, sensitivity) < 0.5
     assert agreement.error_pct(found, 2 * sensitivity) > 45
+
+
+def test_table_goes_on_straight_beyond_the_laps(ramped):
+    levels, delays = ringtable.laps(ramped["time"], ramped["v(xcore.tap0)"], ramped["v(vring)"], after=25e-9)
+    fit = ringtable.delay_fit(levels, delays)
+    grid, values = ringtable.delay_table(fit, 0.70, 0.95, (levels.min(), levels.max()))
+    beyond = grid > levels.max() + 1e-3
+    assert np.allclose(np.diff(values[beyond]), np.diff(values[beyond])[0], rtol=1e-6)
+    assert np.all(np.diff(values) < 0)

@@ -55,8 +55,14 @@ block from the block that feeds it on the chip.
 
 The table is read against the measured vring, so the buffer's lag during the climb does not matter. vsense
 only ever rises in the ring deck, because vring falls only as fast as the ring's current discharges the
-decap. The ring current is read at 0.73 V and carried to 0.80 V as I x (V / 0.73 V) x (t_d(0.73 V) /
-t_d(V)), since the ring's charge per lap goes with vring; its slope there gives the conductance.
+decap. Beyond the laps the fit goes on as a straight line with its end slope, and the own rows
+`model_table_low` and `model_table_high` check that the laps span 0.745 to 0.85 V. The table and the unit
+delays come from the same mismatched run, so the model stands for one die (seed 7). The ring current is
+read at 0.73 V and carried to 0.80 V as I x (V / 0.73 V) x (t_d(0.73 V) / t_d(V)), since the ring's charge
+per lap goes with vring. Its slope there gives the conductance.
+
+The chain deck's operating point converges at the slow corner only with a 1 GOhm shunt on every node
+(`rshunt`), which draws about 1 nA a node.
 
 The closed-loop response is fitted with the fewest poles (two to four) that follow the .ac within 1% up to
 200 MHz, and held over 0.5 ns steps. The fit includes the sense pad's 10 kOhm and the input filter.
@@ -81,7 +87,29 @@ Each run prints, besides the rows' figures, the tables it used. The SNDR is take
 the amplitude of a 2 MHz tone of the same size (1000 samples) over that of the 250 kHz tone. The levels run
 steps 0.75 to 0.85 V in 10 mV, counting 40 samples after 10 at each.
 
-FIGURES
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| SNDR, 250 kHz, 20 mVpp, 1 MHz band (dB) | 44.5 | 45.5 | 44.0 |
+| 2 MHz tone against 250 kHz (dB) | -0.49 | -0.63 | -0.36 |
+| Smallest step of the eleven levels (codes) | 36.4 | 30.3 | 39.5 |
+| Sensitivity over the eleven levels (uV/LSB) | 248 | 287 | 240 |
+| Ring at 0.80 V from the table (MHz) | 98.0 | 59.1 | 154.2 |
+| Buffer closed-loop -3 dB, sense source to vring (MHz) | 6.3 | 5.6 | 7.9 |
+| Buffer and mux noise at vring in 1 MHz, estimate (uV rms) | 30.5 | 26.4 | 36.4 |
+| Ring jitter per transition, estimate (fs rms) | 809 | 1313 | 592 |
+| Unit mismatch, sigma over mean, seed 7 (%) | 3.39 | 3.79 | 2.97 |
+| Largest bank offset error (unit delays) | 0.30 | 0.18 | 0.47 |
+| clk to ck0 (ns) | 0.735 | 1.225 | 0.475 |
+| Table range of vring (V) | 0.732 to 0.928 | 0.732 to 0.864 | 0.730 to 0.937 |
+| CPU time of the whole bench (s) | 311 | 256 | 318 |
+
+The runs were `signoff sim signoff/grey_ring.toml model --corner tt --out build/m`, and the same with
+`--corner slow --out build/ms` and `--corner fast --out build/mf`. The fast corner reads the lowest SNDR,
+so `make model-sndr` runs there. The stretch row (48 dB) is missed at every corner. Buffer noise alone
+would allow about 47 dB at tt (7.07 mV rms against 30.5 uV), and the estimate of the mux and buffer noise
+is at or above the plan's 30 uV budget at tt and fast. The bank offset errors at tt and fast are the same
+spacing fault that the converter's `sampling_spacing` row reports. About two thirds of each run's CPU time
+is ngspice (the ring and chain decks, run side by side) and the rest is Icarus.
 
 ## Agreement with the transistors
 
@@ -92,14 +120,22 @@ a straight line through the three runs' mean vring. The model then runs at 0.75 
 buffer and no mismatch, noise or jitter, and `transfer.model_error_pct` is the model's sensitivity against
 the transistors', in percent (the specification allows 3%).
 
-AGREEMENT
+At tt the three normal runs read mean codes of 764.25, 960.25 and 1167.75, a sensitivity of 247.8 uV/LSB,
+and the model on their tables 0.08% away from it. Those three runs were made outside signoff with the
+transfer bench's own deck and functions (`greyring.transfer.deck` and `simulate`) on the tt header and
+netlist of a model run, two at a time, and then `greyring.agreement.model_error_pct`, because the transfer
+bench starts five ngspice runs at once. The transfer bench itself was not run here, nor any corner but tt.
+The model bench's own tables give 248.1 uV/LSB over its eleven levels at tt.
 
 ## Planted fault
 
 `tests/faults/input_filter_long.patch` draws the buffer's input filter capacitor 370 um long instead of
-37 um, which moves the input pole from 5 to 7 MHz to below 1 MHz. Only the model sees it: the loop's phase
-margin and the DC transfer do not move. The own row `model_input_bandwidth` holds the 2 MHz response within
-3 dB of the 250 kHz one.
+37 um, which moves the input pole from 5 to 7 MHz to below 1 MHz. The loop's phase margin and the DC
+transfer do not move, so the model's 2 MHz response is the row that catches it: the own row
+`model_input_bandwidth` holds the 2 MHz response within 3 dB of the 250 kHz one. Under the fault vring also
+climbs too slowly in the ring deck for the table to reach 0.85 V, which `model_table_high` reports.
+
+FAULT
 
 ## What the model leaves out
 
