@@ -31,10 +31,10 @@ ring checks its 62 words against `ring_encoder` at time zero and stops on any di
 | `+buffer=FILE` | buffer_model | order, step, A, B, C, D, output offset, steady state for 1 V |
 | `+buffer_noise=FILE` | buffer_model | one input noise value (V) a 0.5 ns step |
 | `+delay_table=FILE` | delay_table | rows of vring (V) and unit delay (ns), rising in vring |
-| `+ring_mismatch=FILE` | ring_model | 31 fractions, unit 0 (the start gate) first; default zero |
-| `+ring_jitter=NS`, `+ring_seed=N` | ring_model | sigma of each transition's jitter; default zero |
-| `+chain_base=NS` | edge_chain_model | clk to ck0 delay; default 0.735 ns (tt, 0.80 V) |
-| `+chain_error=FILE` | edge_chain_model | four bank offset errors in unit delays; default zero |
+| `+ring_mismatch=FILE` | ring_model | 31 fractions, unit 0 (the start gate) first (default zero) |
+| `+ring_jitter=NS`, `+ring_seed=N` | ring_model | sigma of each transition's jitter (default zero) |
+| `+chain_base=NS` | edge_chain_model | clk to ck0 delay (default 0.735 ns, tt at 0.80 V) |
+| `+chain_error=FILE` | edge_chain_model | four bank offset errors in unit delays (default zero) |
 | `+levels=FILE`, `+tone_hz`, `+tone_volts`, `+stop_ns`, `+codes=FILE` | converter_model | input levels from given times, the tone, the run length and the code file |
 
 `ring_model` and `edge_chain_model` also serve the Icarus bench of the logic, where a table module upstream
@@ -101,10 +101,10 @@ steps 0.75 to 0.85 V in 10 mV, counting 40 samples after 10 at each.
 | Largest bank offset error (unit delays) | 0.30 | 0.18 | 0.47 |
 | clk to ck0 (ns) | 0.735 | 1.225 | 0.475 |
 | Table range of vring (V) | 0.732 to 0.928 | 0.732 to 0.864 | 0.730 to 0.937 |
-| CPU time of the whole bench (s) | 311 | 256 | 318 |
+| CPU time of the whole bench (s) | 299 | 249 | 317 |
 
-The runs were `signoff sim signoff/grey_ring.toml model --corner tt --out build/m`, and the same with
-`--corner slow --out build/ms` and `--corner fast --out build/mf`. The fast corner reads the lowest SNDR,
+The runs were `signoff sim signoff/grey_ring.toml model --corner tt --out build/final_tt`, and the same
+with `--corner slow` and `--corner fast`. The fast corner reads the lowest SNDR,
 so `make model-sndr` runs there. The stretch row (48 dB) is missed at every corner. Buffer noise alone
 would allow about 47 dB at tt (7.07 mV rms against 30.5 uV), and the estimate of the mux and buffer noise
 is at or above the plan's 30 uV budget at tt and fast. The bank offset errors at tt and fast are the same
@@ -131,11 +131,14 @@ The model bench's own tables give 248.1 uV/LSB over its eleven levels at tt.
 
 `tests/faults/input_filter_long.patch` draws the buffer's input filter capacitor 370 um long instead of
 37 um, which moves the input pole from 5 to 7 MHz to below 1 MHz. The loop's phase margin and the DC
-transfer do not move, so the model's 2 MHz response is the row that catches it: the own row
+transfer do not move, so the model's 2 MHz response is the row that catches it. The own row
 `model_input_bandwidth` holds the 2 MHz response within 3 dB of the 250 kHz one. Under the fault vring also
 climbs too slowly in the ring deck for the table to reach 0.85 V, which `model_table_high` reports.
 
-FAULT
+With the patch applied to a copy of the project, `signoff sim signoff/grey_ring.toml model --corner tt`
+read a 2 MHz response of -10.0 dB, a buffer bandwidth of 0.63 MHz and a table up to 0.781 V (the SNDR fell
+to 32.8 dB, partly because the tone then lies beyond the laps). The fault has not been run through
+signoff's own fault check, nor at slow or fast.
 
 ## What the model leaves out
 
