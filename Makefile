@@ -5,7 +5,7 @@ SIGNOFF := signoff
 JOBS ?= 8
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: typ corners crossings mc testmode logic-build synth flow datasheet test check clean
+.PHONY: typ corners crossings mc testmode model-sndr logic-build synth flow datasheet test check clean
 
 include layout/layout.mk
 
@@ -62,6 +62,10 @@ logic:
 # doc/datasheet.md and its plots from the last sign-off run of the main configuration (make check)
 datasheet:
 	python3 -m greyring.datasheet build/signoff/grey_ring
+
+# the long tone through the model at its worst corner (fast, see doc/model.md)
+model-sndr: build/logic.vvp layout
+	$(SIGNOFF) sim $(CONFIG) model --corner fast --out build/model-sndr
 
 test:
 	python3 -m pytest -q tests

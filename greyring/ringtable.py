@@ -48,18 +48,22 @@ def delay_fit(levels, delays, degree=3):
     return np.polynomial.Polynomial.fit(levels - centre, delays, degree), centre
 
 
-def delay_table(fit, low, high, step=0.5e-3):
-    """Rows (vring, unit delay) on a fine grid, for the model's linear interpolation."""
+def delay_table(fit, low, high, measured=None, step=0.5e-3):
+    """Rows (vring, unit delay) on a fine grid, for the model's linear interpolation. Outside the measured
+    span the fit is carried on as a straight line with its end slope, rather than as a cubic."""
     polynomial, centre = fit
     grid = np.arange(low, high + step / 2, step)
-    values = polynomial(grid - centre)
+    first, last = measured if measured else (low, high)
+    slope = polynomial.deriv()
+    inside = np.clip(grid, first, last)
+    values = polynomial(inside - centre) + np.where(grid < first, slope(first - centre), slope(last - centre)) * (grid - inside)
     if np.any(values <= 0) or np.any(np.diff(values) >= 0):
         raise BadDump("the fitted unit delay does not fall steadily with vring over the table")
     return grid, values
 
 
-def unit_delays(time, taps, vring, after=0.0):
-    """Mean delay of each of the 31 units from its input tap's edge to its own, over the laps after a time.
+def unit_delays(time, taps, vring, after=0.0, before=np.inf):
+    """Mean delay of each of the 31 units from its input tap's edge to its own, over the laps between two times.
 
     Unit u drives tap u from tap u - 1, and unit 0 (the start gate) drives tap 0 from tap 30. Both edge
     directions are averaged, so the rise and fall delays of one unit count once each.
@@ -71,7 +75,7 @@ def unit_delays(time, taps, vring, after=0.0):
     for unit, tap in enumerate(taps):
         for rising in (True, False):
             for moment in _half_crossings(time, tap, vring, rising):
-                if moment > after:
+                if after < moment < before:
                     edges.append((moment, unit))
     edges.sort()
     sums, counts = np.zeros(STAGES), np.zeros(STAGES)
@@ -80,8 +84,8 @@ def unit_delays(time, taps, vring, after=0.0):
             raise BadDump(f"tap {unit} switched after tap {unit_before} at {second * 1e9:.3f} ns")
         sums[unit] += second - first
         counts[unit] += 1
-    if np.any(counts < 4):
-        raise BadDump("fewer than two laps to read the unit delays from")
+    if np.any(counts < 2):
+        raise BadDump("less than a lap to read the unit delays from")
     return sums / counts
 
 
