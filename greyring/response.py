@@ -50,7 +50,7 @@ def best_fit(frequency, response, top_hz=2e8, tolerance=0.01):
     frequency, response = np.asarray(frequency, dtype=float), np.asarray(response, dtype=complex)
     keep = (frequency > 0) & (frequency <= top_hz)
     worst = None
-    for poles in (2, 3, 4):
+    for poles in (2, 3, 4, 5):
         for zeros in range(poles):
             try:
                 numerator, denominator = fit(frequency, response, poles, zeros, top_hz)

@@ -78,7 +78,8 @@ def test_frequencies(dump, found, vdd):
     quiet = []
     for begin, end in ((started[0], step), (step, float("inf"))):
         inside = [sample for sample in found if sample.opens > begin and sample.opens + sample.length < end]
-        quiet.append(codes.settled(time, dump["v(vring)"], inside, convert.SETTLE_BAND).edge)
+        # from the opening of the first settled window, since no code is read here
+        quiet.append(codes.settled(time, dump["v(vring)"], inside, convert.SETTLE_BAND).opens)
     return {"low_hz": codes.frequency(time, clock, vdd / 2, after=quiet[0], before=step),
             "high_hz": codes.frequency(time, clock, vdd / 2, after=quiet[1])}
 

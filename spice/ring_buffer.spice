@@ -18,15 +18,16 @@ xbias ibias ibias vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u
 xtail tail ibias vss vss sg13_lv_nmos w=8u l=2u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
 
 * input pair
-* Moderate inversion, so that its gate-source voltage puts the tail low enough for the gate-side device to
-* stay saturated with the pass gate at its lowest (ff, 125 C, 1.08 V, full ring and chain current). At
-* 48u/0.7u it went into triode there, the OTA's gain halved, and vring moved 5.4 mV between 1.08 and 1.32 V.
-xinp mirror sense tail vss sg13_lv_nmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
-xinn gate vin tail vss sg13_lv_nmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
+* Weak inversion for the most gm per uA of tail current and the least noise. Short enough that the pair's
+* own output resistance keeps the OTA's gain near 10, and narrow because the vin side's gate-drain
+* capacitance, seen through the sense pad's 10 kOhm, loads the pass gate.
+xinp mirror sense tail vss sg13_lv_nmos w=48u l=0.7u ng=6 ad=8.16p as=10.88p pd=50.04u ps=66.72u
+xinn gate vin tail vss sg13_lv_nmos w=48u l=0.7u ng=6 ad=8.16p as=10.88p pd=50.04u ps=66.72u
 
 * mirror load
-* Sized so that the OTA balances at about the pass gate voltage of the running ring and chain, which puts
-* vring within a few mV of vin at every corner while the ring runs.
+* Sized so that the OTA balances at about the pass gate voltage of the running ring and chain. At 16u the
+* OTA had to pull the gate 90 mV below its balance at ff, 125 C, 1.08 V, which put the gate-side input
+* device in triode, halved the OTA's gain and moved vring by 5.4 mV between 1.08 and 1.32 V.
 xloadm mirror mirror vdd vdd sg13_lv_pmos w=10u l=0.3u ng=8 ad=1.7p as=2.125p pd=12.72u ps=15.9u
 xloado gate mirror vdd vdd sg13_lv_pmos w=10u l=0.3u ng=8 ad=1.7p as=2.125p pd=12.72u ps=15.9u
 

@@ -74,9 +74,13 @@ Two commands set up and check a fresh machine:
 | `make flow` | the stock OpenROAD flow of the logic, and `benches/routed_loads.cir` | about 10 min on 2 cores |
 | `make datasheet` | doc/datasheet.md and its plots from the last `make check` | seconds |
 | `make crossings` | loop, words and nominal mc at six crossings of benches/crossings.toml | about 1 h |
-| `make check` | pytest, then `signoff run` on signoff/ring.toml, signoff/edge_chain.toml and signoff/grey_ring.toml | CHECK_TIME |
+| `make check` | pytest, then `signoff run` on signoff/ring.toml, signoff/edge_chain.toml and signoff/grey_ring.toml | about an hour on 8 cores (see below) |
 
-BENCH_TIMES
+CPU time of one run on this machine, from `signoff sim` runs of the present netlists: a converter deck takes
+about 0.8 to 1.1 s a nanosecond (convert 720 ns, transfer four decks of 420 to 800 ns at once, supply 940
+ns, startup 940 ns, startup_early 780 ns, reset_phases 1500 ns, power 400 ns), one mismatch sample about
+150 s, words 60 to 100 s, the ring bench about 8 min, the loop bench about 4 min, the model bench 250 to
+320 s, the logic bench about 70 s and the flow about 13 min on 2 threads.
 
 The project needs `signoff`, the sign-off command installed on the design machine, besides ngspice with
 XSPICE, Icarus Verilog, Yosys with its built-in slang reader, OpenROAD with OpenSTA and the OpenROAD flow

@@ -28,13 +28,18 @@ crossing corners take the process corner's resistor and capacitor corners unless
 | ff, 125 C, 1.08 V (fast_low_supply) | loop | 71.2 deg running, 88.7 deg stopped, crossover 9.65 MHz | loop_crossover missed |
 | ff, 125 C, 1.08 V (fast_low_supply) | mc | banks -0.031, -0.107, -0.199 unit | edge spacing missed |
 | ss, -40 C, 1.08 V, cap bcs (slow_cap_bcs) | loop | 68.2 deg running, 82.9 deg stopped, crossover 11.3 MHz | met |
+| ss, -40 C, 1.08 V, cap bcs (slow_cap_bcs) | mc | banks +0.020, +0.027, +0.055 unit | within 0.125 |
 | ff, 125 C, 1.32 V, cap wcs (fast_cap_wcs) | loop | 65.7 deg running, 88.4 deg stopped, crossover 11.2 MHz | met |
+| ff, 125 C, 1.32 V, cap wcs (fast_cap_wcs) | mc | banks -0.059, -0.145, -0.147 unit | edge spacing missed |
 
 The command for each is `signoff sim benches/crossings.toml BENCH --corner CASE`, with `--samples 0` for
-the mismatch bench. The mismatch runs with the capacitor corners swapped had not finished when this table
-was written.
+the mismatch bench. These loop runs used the 16u/1u OTA input pair, before it went to 32u/2u for noise
+(doc/failures.md); the loop bench read 64.6 and 59.9 degrees at slow and fast with the final pair.
+
+Swapping the capacitor corners moves bank 3 by about 0.07 unit at both ends (+0.129 to +0.055 at slow,
+-0.205 to -0.147 at fast), which is the chain's MIM share of its load.
 
 Two rows miss at the crossings. The loop's crossover falls under 10 MHz at 125 C with the supply at 1.08 V,
 at ss (6.7 MHz) and at ff (9.7 MHz), where the OTA's fixed tail current gives the least gm. The phase margin holds everywhere, so the loop is stable there and settles more slowly.
-The edge spacing at ff, 125 C, 1.08 V reads like the fast corner's, where the chain runs ahead of the ring
-(doc/failures.md, "Chain against the ring over process"). Both stand in `signoff/pending` under crossings.
+The edge spacing at ff, 125 C, 1.08 V and at fast with cap wcs reads like the fast corner's, where the chain
+runs ahead of the ring (doc/failures.md, "Chain against the ring over process"). Both stand in `signoff/pending` under crossings.

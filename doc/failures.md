@@ -237,8 +237,10 @@ The converter runs are slower than at the first landing: 780 s of CPU for a 720 
 against 558 s, because the chain has 336 transistors in separate units and the buffer forty decap units,
 and the start-up, early-reset and reset-phase decks add about 75 CPU-minutes. The clean-clone check of
 commit b88a963 still had eleven transfer runs, the start-up decks and the supply bench to finish 45 minutes
-in. The next step is to shorten the transfer runs (the loop now settles in about 120 ns) and to run the
-start-up decks at one corner each.
+in. It finished after 73.5 minutes. With the plates of the decap stated at the start (below), vring settles
+within about 50 ns of start, so the normal transfer runs went from 480 to 420 ns, the two test-mode runs
+of 720 ns became one of 800 ns, the supply deck went from 1170 to 940 ns, the power deck from 560 to 400 ns,
+the start-up deck from 1100 to 940 ns and the early-reset deck from 900 to 780 ns, run at fast only.
 
 ## Decap and filter plates started at 0 V
 Every converter run starts from stated node voltages (uic), and vring and the buffer input were stated at
@@ -255,17 +257,20 @@ and at fast, where it read startup_error 0.80 and 0.69 codes (`signoff sim signo
 ## Supply step at the fast corner
 The clean-clone check read a 5.54 mV input-referred shift at fast against the 5 mV row. vring sat 10.7 mV
 below vin at 1.08 V and 5.4 mV below at 1.32 V. At ff, 125 C and 1.08 V the pass device needs 0.41 V of
-gate drive for the running ring and chain, which puts the pass gate, and with it the drain of the OTA's
-gate-side input device, within 70 mV of the tail node. That device was in triode and the OTA's gain fell
-to about 5. The input pair went from 48u/0.7u to 16u/1u, which drops the tail node by about 60 mV, the
-tail from 30 to 40 uA to keep the loop's crossover, and the mirror from 16u to 10u so that the OTA
-balances nearer the pass gate's running voltage. An operating-point sweep of the buffer alone with a
-220 uA load read vring moving 1.35 mV between 1.08 and 1.32 V at fast, against 5.43 mV before. The loop
-bench then read 68.9 degrees and 11.1 MHz at slow and 65.1 degrees and 11.4 MHz at fast.
+gate drive for the running ring and chain, 90 mV more than the OTA's 16u mirror balances at, so the OTA
+pulled the pass gate, and with it the drain of its gate-side input device, to within 70 mV of the tail
+node. That device was in triode and the OTA's gain fell to about 5. The first fix narrowed the input pair
+to 16u/1u (moderate inversion, which drops the tail node by about 60 mV): the supply bench read 1.76 mV at
+fast, but the model bench's .noise estimate of the mux and buffer rose from 36 to 56 uV in the 1 MHz band
+and the model's SNDR at fast fell to 41.4 dB against 42. A 32u/2u pair with the same W/L read 54 uV, so the
+noise came from the pair's lower gm per uA rather than its flicker noise. An operating-point sweep of the
+buffer alone with a 220 uA load then showed that the mirror is the lever: with the first 48u/0.7u pair,
+the mirror at 10u (so that the OTA balances near the pass gate's running voltage) and the tail at 40 uA,
+vring moves 1.98 mV between 1.08 and 1.32 V at fast, against 5.43 mV before. That is the design now.
 
 ## Loop bench operating point with the new OTA
-With the new input pair the loop bench's transient could not find its own operating point at slow, even
-after a plain op had converged. The probe transient now starts from zero (uic): only the probe ring, on its
+With the 16u/1u input pair of the supply-step work, the loop bench's transient could not find its own
+operating point at slow, even after a plain op had converged. The probe transient now starts from zero (uic): only the probe ring, on its
 own supply, is measured in it, and it settles stopped within 12 ns. The .ac runs keep their operating
 points.
 
@@ -277,8 +282,10 @@ read 62 words, no bubble and a skew of -0.056 unit there.
 ## Test-mode clock too slow for the run
 At slow and 0.75 V the divided lap clock has a period of about 190 ns, and the test-mode run at slow saw
 only two rising edges after vring had settled. The frequency is now read from both edges (the divider
-holds each level for four laps), and the test-mode runs start vring at the force pin's level, which the
-mux passes in test mode, rather than at the sense pin's.
+holds each level for four laps), and the test-mode run starts vring at the force pin's level, which the
+mux passes in test mode, rather than at the sense pin's. The two test-mode runs became one, with the force
+pin stepped up from 0.75 to 0.85 V at 450 ns, each level read from the first window in which vring has
+settled; at slow that put the 0.85 V level's first settled window at 611 ns.
 
 ## Edge spacing read against the lap's mean unit delay
 The chain was trimmed, and the mismatch bench judged, with each ck edge's distance from ck0 divided by the
@@ -302,4 +309,3 @@ than a ring tap does, so their delay falls further than a ring unit's at ff and 
 can only centre the spread of about 0.33 unit on bank 3 between slow and fast, not bring both within
 0.125. Matching the chain's load make-up to a tap's (shifter-input stand-ins rather than NMOS and MIM) is
 the remaining fix.
-
