@@ -100,6 +100,10 @@ cload30 t30 vss 15f
 * With the 16u/1u OTA input pair, source stepping at slow ran out of iterations at the default limits.
 .option itl1=300 itl2=200
 
+* stopped pattern as the operating point's first guess
+* Without it the operating point at tt converged by no method once the OTA's mirror went to 10u.
+.nodeset v(tap0)=0.75 v(tap1)=0 v(tap2)=0.75 v(tap3)=0 v(tap4)=0.75 v(tap5)=0 v(tap6)=0.75 v(tap7)=0 v(tap8)=0.75 v(tap9)=0 v(tap10)=0.75 v(tap11)=0 v(tap12)=0.75 v(tap13)=0 v(tap14)=0.75 v(tap15)=0 v(tap16)=0.75 v(tap17)=0 v(tap18)=0.75 v(tap19)=0 v(tap20)=0.75 v(tap21)=0 v(tap22)=0.75 v(tap23)=0 v(tap24)=0.75 v(tap25)=0 v(tap26)=0.75 v(tap27)=0 v(tap28)=0.75 v(tap29)=0 v(tap30)=0.75 v(vring)=0.75 v(vin)=0.75
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -25,34 +25,44 @@ and brings the lap clock, divided by 8, out to a pin that a frequency counter ca
 
 ## Results
 
-The ring and the edge-shift chain are drawn (`make layout`), and every bench simulates their extracted
-netlists, with the input mux, ring buffer and level shifters as schematics. Figures marked extracted come
-from that, figures marked model or schematic say so. The table holds the figures of the `signoff run` in
-`make check` named below it; rows that are not met stand in `signoff/pending` with their reason.
+The ring and the edge-shift chain are drawn (`make layout`), and every transistor bench simulates their
+extracted netlists, with the input mux, ring buffer and level shifters as schematics. The model rows come
+from the real-number model, whose tables the model bench simulates at the same corner. Every figure below
+comes from the sign-off run in `make check` of the clean-clone check of commit d53e1e5 (`.ci/run`); the
+datasheet (doc/datasheet.md) holds that run's whole table. Rows that are not met stand in
+`signoff/pending` with their figure and reason.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Code against the ring's own count, 0.80 V (convert) | at most 2 codes | 0.37 | 0.14 | 0.06 | met, extracted |
-| Ring frequency at 0.85 V (ring) | at most 500 MHz | | 77.9 | | met, extracted |
-| Sensitivity from the ring's swing, 0.75 to 0.85 V (ring) | at most 350 uV/LSB | | 284 | | estimate, extracted |
-| Buffer loop phase margin, running / stopped ring (loop) | at least 50 deg | | 68.8 / 81.3 | 66.0 / 86.5 | met, extracted |
-| Loop crossover, running ring (loop) | at least 10 MHz | | 10.8 | 11.0 | met, extracted |
-| Shifter skew, worst crossing run (words) | within 0.25 unit | | -0.195 | +0.130 | met, extracted |
-| Edge spacing, 20 mismatch samples (mc) | at most 0.125 unit | 0.117 | | | met, extracted |
-| Bank spacing in the whole converter (convert) | at most 0.125 unit | 0.38 | 0.28 | 0.48 | pending |
-| Single samples after start (convert) | at most 1 code | 1.37 | 1.73 | 1.66 | pending |
-| Power-up with reset held (startup) | at most 2 codes | | | 1.70 | met, extracted |
-| Reset 40 ns into the supply ramp (startup_early) | at most 2 codes | | | 2.14 | pending |
-| Restarts at three ring phases (reset_phases) | at most 2 codes | 1.22 | | | met, schematic chain of an earlier trim |
+| Code against the ring's own count, 0.80 V (convert, transfer) | at most 2 codes | 0.015, 0.068 | 0.143 | 0.180 | met, extracted |
+| Sensitivity, 0.75 to 0.85 V (transfer) | at most 350 uV/LSB | 245.9 | 291.1 | 237.2 | met, extracted; stretch 200 missed |
+| Smaller rise of the mean code (transfer) | at least 1 code | 198.3 | 165.0 | 209.5 | met, extracted |
+| Ring frequency at 0.85 V (ring) | at most 500 MHz | 119.1 | 78.4 | 175.3 | met, extracted |
+| Loop phase margin, running / stopped ring (loop) | at least 50 deg | 69.5 / 83.7 | 71.1 / 81.8 | 68.2 / 87.5 | met, extracted ring |
+| Loop crossover, running ring (loop) | at least 10 MHz | 11.9 | 11.4 | 11.8 | met |
+| Code shift for vdd 1.08 to 1.32 V, input-referred (supply) | at most 5 mV | 2.00 | 1.73 | 3.07 | met, extracted |
+| Test mode prediction (transfer) | at most 1% | 0.16 | 0.29 | 0.02 | met, extracted |
+| SNDR, 20 mVpp 250 kHz tone, 1 MHz band (model) | at least 42 dB | 44.3 | 45.5 | 43.4 | met, model; stretch 48 missed |
+| Model against transistor sensitivity (transfer) | at most 3% | 0.09 | 0.16 | 0.01 | met |
+| Edge spacing, 20 mismatch samples (mc) | at most 0.125 unit | 0.252 | | | pending |
+| Bank spacing in the whole converter (transfer) | at most 0.125 unit | 0.094 | 0.147 | 0.195 | pending |
+| Single samples after start, twelve (convert) | at most 1 code | 0.61 | 0.80 | | met, extracted |
+| Power-up with reset held (startup) | at most 2 codes | | 1.08 | 1.50 | met, extracted |
+| Reset 40 ns into the supply ramp (startup_early) | at most 2 codes | | | 1.11 | met, extracted |
+| Restarts at three ring phases (reset_phases) | at most 2 codes | 1.46 | | | met, extracted |
+| Tap shifters' current with the ring stopped (stopped) | at most 0.1 uA | 0.0035 | | | met, schematic shifters (see below) |
+| Words, bubbles and shifter skew at the four supply and temperature crossings (words) | 62, 0, within 0.25 unit | 62, 0, -0.160 | 62, 0, -0.211 | 62, 0, +0.128 | met, extracted |
+| Logic bench and reset test (Icarus) | 0 failures, 0 unknowns | 0, 0 | | | met |
+| Setup / hold slack after routing, 5% derate (flow) | at least 0 ns | | 0.179 / 0.268 | 0.673 / 0.113 | met |
+| Routing violations (flow) | 0 | 0 | | | met |
+| Power at 0.80 V, analog plus logic (power) | at most 0.8 mW | 1.81 | | | pending (analog 0.50, logic 1.30) |
 
-The figures come from `signoff sim` runs of the benches named, on the present netlists, before the
-clean-clone check; empty cells were not run that way, and the check's own figures for every row are in its
-report (`build/signoff/grey_ring/`). The sensitivity row reads the ring bench's swing at slow (35.5 MHz)
-through 9.92 codes per MHz; the transfer bench's own figure comes from the check. The SNDR, agreement,
-power and logic rows are not built yet.
-
-The vring decap is 200 pF, forty units of a 22 um cap_cmim over a 176 um / 2 um PMOS, about 23,000 um2
-(0.023 mm2). The drawn ring is 47.9 um x 9.4 um and the drawn chain 233.7 um x 17.6 um.
+The stopped-current figure comes from `signoff sim signoff/grey_ring.toml stopped --corner tt` after the
+check: in the check itself the stopped bench found no operating point, and the deck now gives the stopped
+ring's pattern as a first guess. The ck nets' delays in the routed logic spread by 0.32 ps at fast, against 0.01 unit (0.6 ps). The vring
+decap is 200 pF, forty units of a 22 um cap_cmim over a 176 um / 2 um PMOS, about 23,000 um2 (0.023 mm2).
+The drawn ring is 47.9 um x 9.4 um and the drawn chain 233.7 um x 17.6 um. The crossings outside CI are in
+doc/corners.md.
 
 ## Using it
 
@@ -69,18 +79,21 @@ Two commands set up and check a fresh machine:
 | `make testmode` | the transfer bench, which holds the forced-pin run stepped from 0.75 to 0.85 V | about 15 min on 4 cores |
 | `make layout`, `make lvs`, `make pex` | draw the ring and the chain, match and extract them | under a minute |
 | `make model-sndr` | the model bench at the fast corner | about 5 min |
-| `make loop-step` | the loop's transient step with the ring running | about 5 min |
 | `make logic` | the Icarus bench and reset test of the logic around the model | about 1 min |
 | `make flow` | the stock OpenROAD flow of the logic, and `benches/routed_loads.cir` | about 10 min on 2 cores |
 | `make datasheet` | doc/datasheet.md and its plots from the last `make check` | seconds |
 | `make crossings` | loop, words and nominal mc at six crossings of benches/crossings.toml | about 1 h |
-| `make check` | pytest, then `signoff run` on signoff/ring.toml, signoff/edge_chain.toml and signoff/grey_ring.toml | about an hour on 8 cores (see below) |
+| `make check` | pytest, then `signoff run` on signoff/ring.toml, signoff/edge_chain.toml and signoff/grey_ring.toml | about 75 min on 8 cores (see below) |
 
 CPU time of one run on this machine, from `signoff sim` runs of the present netlists: a converter deck takes
 about 0.8 to 1.1 s a nanosecond (convert 720 ns, transfer four decks of 420 to 800 ns at once, supply 940
 ns, startup 940 ns, startup_early 780 ns, reset_phases 1500 ns, power 400 ns), one mismatch sample about
 150 s, words 60 to 100 s, the ring bench about 8 min, the loop bench about 4 min, the model bench 250 to
 320 s, the logic bench about 70 s and the flow about 13 min on 2 threads.
+
+The clean-clone check of commit d53e1e5 took about 75 minutes on 8 cores, over the 60 minutes allowed.
+Its runs add to about 26,000 CPU-seconds, and the reset-phase deck, which starts behind every locked row,
+finished last. doc/failures.md has the breakdown.
 
 The project needs `signoff`, the sign-off command installed on the design machine, besides ngspice with
 XSPICE, Icarus Verilog, Yosys with its built-in slang reader, OpenROAD with OpenSTA and the OpenROAD flow

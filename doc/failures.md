@@ -309,3 +309,23 @@ than a ring tap does, so their delay falls further than a ring unit's at ff and 
 can only centre the spread of about 0.33 unit on bank 3 between slow and fast, not bring both within
 0.125. Matching the chain's load make-up to a tap's (shifter-input stand-ins rather than NMOS and MIM) is
 the remaining fix.
+
+## Edge spacing over the mismatch samples on the ring's phase
+Read against the ring's own phase, the twenty mismatch samples at tt gave 0.252 unit at worst, against
+0.023 at nominal, and sample 8 found no operating point (clean-clone check of commit d53e1e5). The ring's
+units carry their own mismatch (3.3% sigma), and the few units that switch around the ck edges move the
+phase that a bank latches, which the lap's mean unit delay averages away. Against that mean the earlier
+trim read 0.117 at worst, with every bank about 0.3 unit early in the ring's phase. Neither measure is met
+with one trim. The row stands in `signoff/pending`.
+
+## CI time of the clean-clone check of d53e1e5
+`.ci/run` took about 75 minutes. The transfer runs are niced and ran at about a quarter of a core for most
+of the check, and the reset-phase deck (1500 ns, about 25 CPU-minutes) started last, behind every row of
+the locked file, so it alone set the last quarter hour. The runs add to about 26,000 CPU-seconds, 54
+minutes of the 8 cores with no idle time, so the 60 minutes are not met.
+
+
+## Stopped-current bench operating point at tt
+In the clean-clone check of d53e1e5 the stopped bench found no operating point at tt once the OTA's mirror
+had gone to 10u. The deck now gives the stopped ring's pattern, vring and the buffer input as .nodeset
+values, and read 0.0035 uA (`signoff sim signoff/grey_ring.toml stopped --corner tt`).

@@ -89,26 +89,27 @@ steps 0.75 to 0.85 V in 10 mV, counting 40 samples after 10 at each.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| SNDR, 250 kHz, 20 mVpp, 1 MHz band (dB) | 44.5 | 45.5 | 44.0 |
-| 2 MHz tone against 250 kHz (dB) | -0.49 | -0.63 | -0.36 |
-| Smallest step of the eleven levels (codes) | 36.4 | 30.3 | 39.5 |
-| Sensitivity over the eleven levels (uV/LSB) | 248 | 287 | 240 |
-| Ring at 0.80 V from the table (MHz) | 98.0 | 59.1 | 154.2 |
+| SNDR, 250 kHz, 20 mVpp, 1 MHz band (dB) | 44.3 | 45.5 | 43.4 |
+| 2 MHz tone against 250 kHz (dB) | -0.50 | -0.64 | -0.38 |
+| Smallest step of the eleven levels (codes) | 36.8 | 30.7 | 39.8 |
+| Sensitivity over the eleven levels (uV/LSB) | 246 | 284 | 238 |
+| Ring at 0.80 V from the table (MHz) | 97.9 | 59.1 | 154.1 |
 | Buffer closed-loop -3 dB, sense source to vring (MHz) | 6.3 | 5.6 | 7.9 |
-| Buffer and mux noise at vring in 1 MHz, estimate (uV rms) | 30.5 | 26.4 | 36.4 |
-| Ring jitter per transition, estimate (fs rms) | 809 | 1313 | 592 |
-| Unit mismatch, sigma over mean, seed 7 (%) | 3.39 | 3.79 | 2.97 |
-| Largest bank offset error (unit delays) | 0.30 | 0.18 | 0.47 |
-| clk to ck0 (ns) | 0.735 | 1.225 | 0.475 |
-| Table range of vring (V) | 0.732 to 0.928 | 0.732 to 0.864 | 0.730 to 0.937 |
-| CPU time of the whole bench (s) | 299 | 249 | 317 |
+| Buffer and mux noise at vring in 1 MHz, estimate (uV rms) | 32.1 | 27.6 | 39.0 |
+| Ring jitter per transition, estimate (fs rms) | 792 | 1286 | 582 |
+| Unit mismatch, sigma over mean, seed 7 (%) | 3.34 | 3.86 | 3.00 |
+| Largest bank offset error (unit delays) | 0.025 | 0.126 | 0.132 |
+| clk to ck0 (ns) | 0.750 | 1.250 | 0.484 |
+| Table range of vring (V) | 0.736 to 0.936 | 0.735 to 0.875 | 0.735 to 0.943 |
+| CPU time of the whole bench (s) | 281 | 270 | 314 |
 
-The runs were `signoff sim signoff/grey_ring.toml model --corner tt --out build/final_tt`, and the same
-with `--corner slow` and `--corner fast`. The fast corner reads the lowest SNDR,
-so `make model-sndr` runs there. The stretch row (48 dB) is missed at every corner. Buffer noise alone
-would allow about 47 dB at tt (7.07 mV rms against 30.5 uV), and the estimate of the mux and buffer noise
-is at or above the plan's 30 uV budget at tt and fast. The bank offset errors at tt and fast are the same
-spacing fault that the converter's `sampling_spacing` row reports. About two thirds of each run's CPU time
+The figures come from the model bench in the clean-clone run of `.ci/run` on commit d53e1e5 (the sign-off
+run of `make check`), on the final buffer (mirror at 10u, tail at 40 uA) and the chain trimmed on the ring's
+phase. The fast corner reads the lowest SNDR, so `make model-sndr` runs there. The stretch row (48 dB) is
+missed at every corner. Buffer noise alone would allow about 47 dB at tt (7.07 mV rms against 32 uV), and
+the estimate of the mux and buffer noise is above the plan's 30 uV budget at tt and fast. The bank offset
+errors at slow and fast are the same spacing fault that the converter's `sampling_spacing` row reports.
+About two thirds of each run's CPU time
 is ngspice (the ring and chain decks, run side by side) and the rest is Icarus.
 
 ## Agreement with the transistors
@@ -120,12 +121,9 @@ a straight line through the three runs' mean vring. The model then runs at 0.75 
 buffer and no mismatch, noise or jitter, and `transfer.model_error_pct` is the model's sensitivity against
 the transistors', in percent (the specification allows 3%).
 
-At tt the three normal runs read mean codes of 764.25, 960.25 and 1167.75, a sensitivity of 247.8 uV/LSB,
-and the model on their tables 0.08% away from it. Those three runs were made outside signoff with the
-transfer bench's own deck and functions (`greyring.transfer.deck` and `simulate`) on the tt header and
-netlist of a model run, two at a time, and then `greyring.agreement.model_error_pct`, because the transfer
-bench starts five ngspice runs at once. The transfer bench itself was not run here, nor any corner but tt.
-The model bench's own tables give 248.1 uV/LSB over its eleven levels at tt.
+In the clean-clone check of commit d53e1e5 the transfer bench read model_error_pct = 0.09% at tt, 0.16% at
+slow and 0.01% at fast, against transistor sensitivities of 245.9, 291.1 and 237.2 uV/LSB. The model
+bench's own tables give 245.7, 284.0 and 238.3 uV/LSB over its eleven levels at the same corners.
 
 ## Planted fault
 
