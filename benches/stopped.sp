@@ -97,7 +97,7 @@ cload29 t29 vss 15f
 cload30 t30 vss 15f
 
 * operating point iterations
-* With the 16u/1u OTA input pair, source stepping at slow ran out of iterations at the default limits.
+* Source stepping at slow ran out of iterations at the default limits during the OTA's redesign.
 .option itl1=300 itl2=200
 
 * stopped pattern as the operating point's first guess

@@ -62,19 +62,21 @@ def transfer_plot(spec):
 
 
 def spacing_plot(spec):
-    errors = []
+    errors, seeds, missing = [], [], []
     for folder in sorted((spec / "mc").glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1])):
-        # the post script prints the figure; a sample whose run failed has none and is left out of the plot
+        # the post script prints the figure; a sample whose run failed has none, and the datasheet names it
         if not (folder / "post.log").exists():
+            missing.append(folder.name.rsplit("_", 1)[1])
             continue
         found = figures_of(folder / "post.log")
         if "edge_error" not in found:
             raise BadDump(f"{folder / 'post.log'} prints no edge_error")
         errors.append(found["edge_error"])
+        seeds.append(int(folder.name.rsplit("_", 1)[1]))
     if not errors:
         raise BadDump(f"no mismatch sample under {spec / 'mc'}")
     plt.figure(figsize=(5, 3.0))
-    plt.bar(range(1, len(errors) + 1), errors, color="tab:blue")
+    plt.bar(seeds, errors, color="tab:blue")
     plt.axhline(0.125, color="tab:red", linestyle="--", label="limit 0.125")
     plt.xlabel("mismatch sample (seed)")
     plt.ylabel("worst edge error (unit delays)")
@@ -83,7 +85,7 @@ def spacing_plot(spec):
     plt.tight_layout()
     plt.savefig(DOC / "datasheet_spacing.png", dpi=110)
     plt.close()
-    return max(errors)
+    return max(errors), len(errors), missing
 
 
 def spectrum_plot(spec):
@@ -113,8 +115,10 @@ def commit():
     return done.stdout.strip()
 
 
-def write(run, rows, worst_spacing):
-    text = TEMPLATE.format(run=run, commit=commit(), results="\n".join(rows), spacing=worst_spacing)
+def write(run, rows, spacing):
+    worst, count, missing = spacing
+    samples = f"{count} samples" + (f"; sample {', '.join(missing)} gave no value" if missing else "")
+    text = TEMPLATE.format(run=run, commit=commit(), results="\n".join(rows), spacing=worst, samples=samples)
     (DOC / "datasheet.md").write_text(text)
 
 
@@ -192,7 +196,7 @@ after the one that spans the gap is a normal 40 ns sample.
 
 ![Code against input at the three corners](datasheet_transfer.png)
 
-![Edge spacing over the mismatch samples, worst {spacing:.3f} unit](datasheet_spacing.png)
+![Edge spacing over the mismatch samples at tt ({samples}), worst {spacing:.3f} unit](datasheet_spacing.png)
 
 ![Spectrum of the model's output for the SNDR tone](datasheet_spectrum.png)
 

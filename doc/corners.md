@@ -33,8 +33,10 @@ crossing corners take the process corner's resistor and capacitor corners unless
 | ff, 125 C, 1.32 V, cap wcs (fast_cap_wcs) | mc | banks -0.059, -0.145, -0.147 unit | edge spacing missed |
 
 The command for each is `signoff sim benches/crossings.toml BENCH --corner CASE`, with `--samples 0` for
-the mismatch bench. These loop runs used the 16u/1u OTA input pair, before it went to 32u/2u for noise
-(doc/failures.md); the loop bench read 64.6 and 59.9 degrees at slow and fast with the final pair.
+the mismatch bench. These loop runs used the 16u/1u OTA input pair of the supply-step work, which was
+later backed out for noise (doc/failures.md). With the final buffer (48u/0.7u pair, 10u mirror, 40 uA tail)
+the loop was not rerun at the crossings; at the sign-off corners it read 71.1 and 68.2 degrees running at
+slow and fast (clean-clone check of d53e1e5).
 
 Swapping the capacitor corners moves bank 3 by about 0.07 unit at both ends (+0.129 to +0.055 at slow,
 -0.205 to -0.147 at fast), which is the chain's MIM share of its load.
