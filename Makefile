@@ -73,15 +73,17 @@ test:
 check: build/logic.vvp layout
 	@start=$$(date +%s); \
 	python3 -m pytest -q tests; tests=$$?; \
+	( $(SIGNOFF) run signoff/sequences.toml -j 5 > build/sequences_signoff.log 2>&1; echo $$? > build/sequences_signoff.status ) & \
 	( $(SIGNOFF) run signoff/ring.toml -j 1 > build/ring_signoff.log 2>&1; echo $$? > build/ring_signoff.status ) & \
 	( $(SIGNOFF) run signoff/edge_chain.toml -j 1 > build/edge_chain_signoff.log 2>&1; echo $$? > build/edge_chain_signoff.status ) & \
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS); signoff=$$?; \
+	nice -n 5 $(SIGNOFF) run $(CONFIG) -j $(JOBS); signoff=$$?; \
 	wait; \
+	echo "--- signoff/sequences.toml"; cat build/sequences_signoff.log; sequences=$$(cat build/sequences_signoff.status); \
 	echo "--- signoff/ring.toml"; cat build/ring_signoff.log; ring=$$(cat build/ring_signoff.status); \
 	echo "--- signoff/edge_chain.toml"; cat build/edge_chain_signoff.log; chain=$$(cat build/edge_chain_signoff.status); \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	echo "check took $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
-	test $$tests -eq 0 -a $$ring -eq 0 -a $$chain -eq 0 -a $$signoff -eq 0
+	test $$tests -eq 0 -a $$ring -eq 0 -a $$chain -eq 0 -a $$sequences -eq 0 -a $$signoff -eq 0
 
 clean:
 	rm -rf build

@@ -1,17 +1,26 @@
 grey-ring edge-shift chain and unit delay under mismatch
 
 * The ring, the chain and their shifters run on vring from the real input mux and ring buffer at 0.80 V.
-* The shifters' supply is zero at the operating point and rises in the first nanosecond, which lets the
-* operating point converge (as in the ring bench). Until start the bench sink holds the ring's running
+* The shifters' supply rises in the first nanosecond. Until start the bench sink holds the ring's running
 * current on vring, and the first clk edge comes once the loop has settled.
 
-.param clk_ns = 120
+.param clk_ns = 80
 .csparam clk_time = {clk_ns * 1e-9}
 .csparam stop = {clk_ns * 1e-9 + 12e-9}
 .csparam lap_from = {clk_ns * 1e-9 - 30e-9}
 
-* The MOS decap on vring needs more operating-point iterations than ngspice's default at slow.
-.option itl1=300 itl2=200
+* Transient from stated node voltages rather than an operating point, which one mismatch sample found by
+* no method: the buffer at its typical operating point, the cap_cmim plates at their nodes' levels, and the
+* stopped ring's pattern.
+.param tap_high = 0.8
+.ic v(vring)=0.8 v(vin)=0.8 v(xbuffer.xfilter.1)=0.8
+.ic v(xbuffer.gate)=0.77 v(xbuffer.mirror)=0.72 v(xbuffer.tail)=0.51 v(xbuffer.sense)=0.8 v(ibias)=0.47
+.ic v(tap0)={tap_high} v(tap1)=0 v(tap2)={tap_high} v(tap3)=0 v(tap4)={tap_high} v(tap5)=0 v(tap6)={tap_high} v(tap7)=0 v(tap8)={tap_high} v(tap9)=0 v(tap10)={tap_high} v(tap11)=0 v(tap12)={tap_high} v(tap13)=0 v(tap14)={tap_high} v(tap15)=0 v(tap16)={tap_high} v(tap17)=0 v(tap18)={tap_high} v(tap19)=0 v(tap20)={tap_high} v(tap21)=0 v(tap22)={tap_high} v(tap23)=0 v(tap24)={tap_high} v(tap25)=0 v(tap26)={tap_high} v(tap27)=0 v(tap28)={tap_high} v(tap29)=0 v(tap30)={tap_high}
+.ic v(xbuffer.xdecap1.xmim.1)=0.8 v(xbuffer.xdecap2.xmim.1)=0.8 v(xbuffer.xdecap3.xmim.1)=0.8 v(xbuffer.xdecap4.xmim.1)=0.8 v(xbuffer.xdecap5.xmim.1)=0.8 v(xbuffer.xdecap6.xmim.1)=0.8 v(xbuffer.xdecap7.xmim.1)=0.8 v(xbuffer.xdecap8.xmim.1)=0.8
+.ic v(xbuffer.xdecap9.xmim.1)=0.8 v(xbuffer.xdecap10.xmim.1)=0.8 v(xbuffer.xdecap11.xmim.1)=0.8 v(xbuffer.xdecap12.xmim.1)=0.8 v(xbuffer.xdecap13.xmim.1)=0.8 v(xbuffer.xdecap14.xmim.1)=0.8 v(xbuffer.xdecap15.xmim.1)=0.8 v(xbuffer.xdecap16.xmim.1)=0.8
+.ic v(xbuffer.xdecap17.xmim.1)=0.8 v(xbuffer.xdecap18.xmim.1)=0.8 v(xbuffer.xdecap19.xmim.1)=0.8 v(xbuffer.xdecap20.xmim.1)=0.8 v(xbuffer.xdecap21.xmim.1)=0.8 v(xbuffer.xdecap22.xmim.1)=0.8 v(xbuffer.xdecap23.xmim.1)=0.8 v(xbuffer.xdecap24.xmim.1)=0.8
+.ic v(xbuffer.xdecap25.xmim.1)=0.8 v(xbuffer.xdecap26.xmim.1)=0.8 v(xbuffer.xdecap27.xmim.1)=0.8 v(xbuffer.xdecap28.xmim.1)=0.8 v(xbuffer.xdecap29.xmim.1)=0.8 v(xbuffer.xdecap30.xmim.1)=0.8 v(xbuffer.xdecap31.xmim.1)=0.8 v(xbuffer.xdecap32.xmim.1)=0.8
+.ic v(xbuffer.xdecap33.xmim.1)=0.8 v(xbuffer.xdecap34.xmim.1)=0.8 v(xbuffer.xdecap35.xmim.1)=0.8 v(xbuffer.xdecap36.xmim.1)=0.8 v(xbuffer.xdecap37.xmim.1)=0.8 v(xbuffer.xdecap38.xmim.1)=0.8 v(xbuffer.xdecap39.xmim.1)=0.8 v(xbuffer.xdecap40.xmim.1)=0.8
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -35,11 +44,12 @@ xbuffer vin vring ibias vdd vss ring_buffer
 bsink vring vss i = (temper < 0 ? {isink_slow} : (temper > 100 ? {isink_fast} : {isink_typ})) * max(v(vring), 0) / 0.8 * 0.5 * (1 - tanh((v(start) - 0.6) / 0.03))
 
 * start and clk through real source impedances, clk with 100 ps edges
-* clk has the converter's waveform around the measured edge: high from 80 ns, low for the last 4 ns before
-* it rises again. The ck edges move by about 0.1 unit between this and a clk held low for a long time.
+* clk has the converter's waveform around the measured edge: high from 40 ns before it, low for the last 4 ns
+* before it rises again. vring has settled on the sink by 20 ns. The ck edges move by about 0.1 unit between
+* this and a clk held low for a long time.
 vstart start_source 0 pwl(0 0 2n 0 2.1n {vdd})
 rstart start_source start 1k
-vclk clk_source 0 pwl(0 0 80n 0 80.1n {vdd} {clk_ns*1e-9-4n} {vdd} {clk_ns*1e-9-3.9n} 0 {clk_ns*1e-9} 0 {clk_ns*1e-9+0.1n} {vdd})
+vclk clk_source 0 pwl(0 0 {clk_ns*1e-9-40n} 0 {clk_ns*1e-9-39.9n} {vdd} {clk_ns*1e-9-4n} {vdd} {clk_ns*1e-9-3.9n} 0 {clk_ns*1e-9} 0 {clk_ns*1e-9+0.1n} {vdd})
 rclk clk_source clk 200
 
 * ring and its tap shifters, t nets at their bank load
@@ -123,7 +133,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd vring tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 ck0 ck1 ck2 ck3
-tran 10p $&stop 0 40p
+tran 10p $&stop 0 40p uic
 
 * unit delay from a lap of the ring just before the clk edge
 meas tran period_start when v(tap0)=0.4 rise=1 td=$&lap_from

@@ -13,7 +13,7 @@ mkdir -p "$work"
 
 start=$(date +%s)
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-        GREY_RING_ROOT="$root" NUM_CORES=2 finish > "$work/flow.log" 2>&1; then
+        GREY_RING_ROOT="$root" NUM_CORES=4 finish > "$work/flow.log" 2>&1; then
     tail -40 "$work/flow.log"
     echo "flow: ORFS failed, see $work/flow.log" >&2
     exit 1
@@ -26,7 +26,7 @@ for corner in slow fast; do
         fast) liberty=$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
     esac
     GREY_RING_LIBERTY=$liberty GREY_RING_RESULTS=$results \
-        openroad -no_init -no_splash -threads 2 -exit "$root/flow/report.tcl" > "$work/report_$corner.log" 2>&1
+        openroad -no_init -no_splash -threads 4 -exit "$root/flow/report.tcl" > "$work/report_$corner.log" 2>&1
 done
 echo "flow: ORFS and reports took $(( $(date +%s) - start )) s"
 

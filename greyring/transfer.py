@@ -23,9 +23,6 @@ FORCE_SECOND = 0.85
 FORCE_STEP_NS = 450
 # One ngspice run a worker, all at once, so that a corner takes as long as its longest run
 WORKERS = len(CASES)
-# The five runs yield the processor to single-deck benches running beside them, whose one run each would
-# otherwise wait behind fifteen transfer runs; this changes when a run finishes, not what it computes.
-NICENESS = 10
 PERIOD = 40e-9
 
 
@@ -62,7 +59,7 @@ def simulate(folder, text):
         link.symlink_to(Path("build/logic.vvp").resolve())
     (folder / "convert.sp").write_text(text)
     with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["nice", "-n", str(NICENESS), "ngspice", "-b", "convert.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", "convert.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise BadDump(f"ngspice failed in {folder}")
     return folder
