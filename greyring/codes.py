@@ -96,19 +96,38 @@ def samples(time, clk, cks, taps, level, bits, valid, vdd):
     return found
 
 
+def grid_error(offsets):
+    """Largest distance of four banks from an evenly spaced grid of quarters, given each bank's offset from
+    its quarter after bank 0 (bank 0's own offset is zero). The grid's origin is the banks' mean, because the
+    four floors of a phase at quarter steps add to the floor of four times it whatever their common offset,
+    so only the spacing counts."""
+    spread = np.array([0.0, *offsets])
+    spread = spread - np.floor(spread + 0.5)
+    return float(np.max(np.abs(spread - np.mean(spread))))
+
+
+def bank_offsets(sample):
+    """Each bank's distance from its quarter after bank 0, in unit delays of ring phase, modulo one unit."""
+    if len(sample.bank_phases) != 4:
+        raise BadDump("a sample lacks the ring's phase at its four bank edges")
+    offsets = [sample.bank_phases[bank] - sample.bank_phases[0] - bank / 4 for bank in range(1, 4)]
+    return [offset - np.floor(offset + 0.5) for offset in offsets]
+
+
 def spacing_error(chosen):
-    """Largest distance, in unit delays, of a bank's sampling instant from its quarter after bank 0,
-    read from the ring's own phase at each bank edge and taken modulo one unit."""
+    """Largest distance, in unit delays, of a bank's sampling instant from its quarter of the ring's own
+    phase, the quarters placed at the four banks' mean."""
     if not chosen:
         raise BadDump("no sample to read the bank spacing from")
-    worst = 0.0
-    for sample in chosen:
-        if len(sample.bank_phases) != 4:
-            raise BadDump("a sample lacks the ring's phase at its four bank edges")
-        for bank in range(1, 4):
-            offset = sample.bank_phases[bank] - sample.bank_phases[0] - bank / 4
-            worst = max(worst, abs(offset - np.floor(offset + 0.5)))
-    return worst
+    return max(grid_error(bank_offsets(sample)) for sample in chosen)
+
+
+def spacing_after_bank0(chosen):
+    """The same distance with the quarters counted from bank 0, which books bank 0's own error on the
+    other three."""
+    if not chosen:
+        raise BadDump("no sample to read the bank spacing from")
+    return max(max(abs(offset) for offset in bank_offsets(sample)) for sample in chosen)
 
 
 def window_move(time, wave, chosen):

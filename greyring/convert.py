@@ -50,6 +50,7 @@ def figures(dump, found, vdd):
     return quiet.edge, {
         "code_error": codes.code_error(chosen),
         "spacing_units": codes.spacing_error(calm),
+        "spacing_bank0_units": codes.spacing_after_bank0(calm),
         "window_move_mv": codes.window_move(dump["time"], dump["v(vring)"], calm) * 1e3,
         "mean_code": codes.mean_code(chosen),
         "settle_ns": (quiet.opens - started[0]) * 1e9,

@@ -32,10 +32,14 @@ def offsets(dump, after):
 
 
 def figures(path, after):
-    dump = read(path, wanted=["v(vdd)", "v(vring)", "v(ck0)", "v(ck1)", "v(ck2)", "v(ck3)"])
+    return figures_from(read(path, wanted=["v(vdd)", "v(vring)", "v(ck0)", "v(ck1)", "v(ck2)", "v(ck3)"]), after)
+
+
+def figures_from(dump, after):
     found = offsets(dump, after)
     results = {f"phase_offset{bank}": round(value, 5) for bank, value in enumerate(found, start=1)}
-    results["edge_error"] = round(max(abs(value) for value in found), 5)
+    results["edge_error"] = round(codes.grid_error(found), 5)
+    results["edge_error_bank0"] = round(max(abs(value) for value in found), 5)
     return results
 
 

@@ -111,6 +111,7 @@ def main():
     figures = {
         "code_error": results["normal_080"]["code_error"],
         "spacing_units": max(run["spacing_units"] for run in normal),
+        "spacing_bank0_units": max(run["spacing_bank0_units"] for run in normal),
         "window_move_mv": max(run["window_move_mv"] for run in normal),
         "sensitivity_uv": codes.sensitivity_uv(levels, means),
         "min_step": codes.min_step(levels, means),

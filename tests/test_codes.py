@@ -126,11 +126,22 @@ def test_spacing_of_quarter_banks_is_small():
     assert codes.spacing_error(found) < 0.01
 
 
-@pytest.mark.parametrize("offsets, expected", [((0, 0.25, 0.6, 0.75), 0.1), ((0, 0.25, 0.5, 0.6), 0.15),
-                                               ((0.1, 0.25, 0.5, 0.75), 0.1), ((0, 1.25, 0.5, 0.75), 0.0)])
-def test_spacing_reads_the_worst_bank_modulo_one_unit(offsets, expected):
+@pytest.mark.parametrize("offsets, expected, after_bank0", [((0, 0.25, 0.6, 0.75), 0.075, 0.1),
+                                                            ((0, 0.25, 0.5, 0.6), 0.1125, 0.15),
+                                                            ((0.1, 0.25, 0.5, 0.75), 0.075, 0.1),
+                                                            ((0, 1.25, 0.5, 0.75), 0.0, 0.0),
+                                                            ((0.2, 0.45, 0.7, 0.95), 0.0, 0.0)])
+def test_spacing_reads_the_worst_bank_modulo_one_unit(offsets, expected, after_bank0):
     found = codes.counted(found_in(synthetic.run(frequency=150e6, ramp=0, offsets=offsets)), 4)
     assert codes.spacing_error(found) == pytest.approx(expected, abs=0.01)
+    assert codes.spacing_after_bank0(found) == pytest.approx(after_bank0, abs=0.01)
+
+
+@pytest.mark.parametrize("offsets, expected", [((0.1, 0.0, 0.0), 0.075), ((0.0, 0.0, 0.1), 0.075),
+                                               ((-0.1, -0.1, -0.1), 0.075), ((0.1, -0.1, 0.0), 0.1),
+                                               ((0.49, 0.49, 0.49), 0.3675)])
+def test_grid_error_takes_the_banks_mean_as_origin(offsets, expected):
+    assert codes.grid_error(offsets) == pytest.approx(expected, abs=1e-6)
 
 
 def test_spacing_needs_four_bank_phases():

@@ -27,6 +27,12 @@ def test_quarters_read_as_zero_and_a_late_bank_as_its_delay():
     assert late == pytest.approx([0, 0.1, -0.1], abs=0.01)
 
 
+def test_edge_error_takes_the_banks_mean_as_origin():
+    shifted = mc.figures_from(ring_dump([200.3, 202.45, 202.7, 204.95]), after=0)
+    assert shifted["edge_error"] == pytest.approx(0.075, abs=0.01)
+    assert shifted["edge_error_bank0"] == pytest.approx(0.1, abs=0.01)
+
+
 def test_a_bank_that_never_rises_fails():
     dump = ring_dump([200.3, 202.55, 202.8, 205.05])
     dump["v(ck2)"] = np.zeros_like(dump["time"])

@@ -329,3 +329,22 @@ minutes of the 8 cores with no idle time, so the 60 minutes are not met.
 In the clean-clone check of d53e1e5 the stopped bench found no operating point at tt once the OTA's mirror
 had gone to 10u. The deck now gives the stopped ring's pattern, vring and the buffer input as .nodeset
 values, and read 0.0035 uA (`signoff sim signoff/grey_ring.toml stopped --corner tt`).
+
+## Bank spacing counted from bank 0
+The spacing figures (sampling_spacing and the mismatch bench's edge_error) measured banks 1 to 3 from
+bank 0's phase, so bank 0's own error was booked on each of the other three. The four floors of a phase
+taken at quarter steps add up to the floor of four times that phase, whatever the four share as a common
+offset, so only the spacing of the four counts. Both figures now place the quarters at the four banks'
+mean and report the largest distance from them (`greyring/codes.py`, grid_error). The old figure is still
+printed beside them (spacing_bank0_units, edge_error_bank0). Applied to the runs of the clean-clone check of
+d53e1e5, sampling_spacing reads 0.062, 0.085 and 0.112 unit at tt, slow and fast instead of 0.094, 0.147
+and 0.195, and the twenty mismatch samples read 0.129 at worst instead of 0.252 (sample 8 gave no value).
+The chain and the ring were not changed by this.
+
+## Mismatch deck operating point
+The mismatch deck's operating point took about 45 s of its 150 s, failed for one sample at tt and failed
+at the slow corner even at nominal (`signoff sim signoff/grey_ring.toml mc --corner slow --samples 0`).
+The deck now starts from stated node voltages (uic) with the buffer's nodes at their typical operating
+point and the stopped ring's pattern, and its measured clk edge comes at 80 ns instead of 120 ns, since
+vring has settled on the bench sink by 20 ns. At nominal the offsets moved by at most 0.003 unit at tt and
+0.013 at fast against the operating-point deck, and slow now runs (0.050, 0.039, 0.068 unit).
