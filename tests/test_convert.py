@@ -46,5 +46,6 @@ def test_spacing_and_vring_move_in_the_window(tmp_path):
     # the dip starts between the second and third bank edges (1.327 and 1.348 ns after clk)
     dip = lambda time: 0.8 - 0.02 * ((((time - 10e-9) % 40e-9) > 1.335e-9) & (((time - 10e-9) % 40e-9) < 3e-9))
     quiet, results = figures_of(synthetic.run(frequency=150e6, ramp=0, offsets=(0, 0.25, 0.45, 0.75), vring=dip), tmp_path)
-    assert results["spacing_units"] == pytest.approx(0.05, abs=0.01)
+    assert results["spacing_units"] == pytest.approx(0.0375, abs=0.005)
+    assert results["spacing_bank0_units"] == pytest.approx(0.05, abs=0.005)
     assert results["window_move_mv"] == pytest.approx(20, abs=0.5)
