@@ -83,7 +83,9 @@ def synthesize(folder):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     if not sources:
         raise BadDump("no RTL in rtl/")
-    script = (f"read_slang {' '.join(sources)}; synth -flatten -top grey_ring_logic; "
+    # The clock gates are the kit's cells under SYNTHESIS, as in the flow.
+    script = (f"read_liberty -lib {liberty}; read_slang -D SYNTHESIS {' '.join(sources)}; "
+              "synth -flatten -top grey_ring_logic; "
               f"dfflibmap -liberty {liberty}; abc -liberty {liberty}; "
               "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge; "
               "write_verilog -noattr netlist.v")

@@ -16,13 +16,13 @@ The t and ck nets belong to the analog timing, so they go from their pins to the
 stay out of clock-tree synthesis. The hook `flow/bank_columns.tcl` runs after the floorplan and does the
 following:
 
-- t[0] drives the lap counter through one `sg13g2_buf_1` at its pin. The clock pins of the counter and the
-  test-mode divider move to the buffer's output (`lap_clk`), the half-lap copy is clocked through an
-  inverter of its own on that net, and the lap clock is defined at the buffer, so t[0] itself carries
-  data only.
+- t[0] drives the lap counter through one `sg13g2_buf_1` at its pin. The clock pins of the counter, its
+  clock gates, the gap watch and the test-mode synchroniser move to the buffer's output (`lap_clk`), the
+  half-lap parity copy is clocked through an inverter of its own on that net, and the lap clock is
+  defined at the buffer, so t[0] itself carries data only.
 - Each of t[1] to t[30] gets the same cell as a dummy load, placed at its pin.
-- Each bank is a locked column of flip-flops: row i holds bank k's register of t[i], and the bank's ten
-  count and ten copy registers sit above them. The t pins are on the west edge, one per row, and each ck
+- Each bank is a locked column of flip-flops: row i holds bank k's register of t[i], and the bank's share
+  of the lap word (three bits, two in bank 3) sits above them. The t pins are on the west edge, one per row, and each ck
   pin is on the south edge under its column, so the four ck nets have the same shape.
 - The t and ck nets are marked do-not-touch, so that neither repair nor port buffering adds a buffer.
 
@@ -42,8 +42,8 @@ x and 0.42 um in y on Metal1 to Metal5), with a global-routing layer adjustment 
 | ck0 to ck3 | ports ck[3:0] | 40 ns | rises 1 ns after clk, low for 4 ns |
 | lap | `lap_clk_buffer/X` | 2 ns (500 MHz) | |
 
-The lap clock is asynchronous to the others. Counts enter the banks at any phase, and the lap guard takes
-the count or the half-lap copy that had settled when the bank sampled. The only paths from clk to a ck are
+The lap clock is asynchronous to the others. The Gray count and its parity copy enter the banks at any
+phase, and the lap guard works out from bank 0's position which lap they give. The only paths from clk to a ck are
 the reset's release, which comes while the ring is stopped, so each bank register already holds its reset
 value at that edge. The taps are asynchronous to every ck by design. rst_n and test enter through
 two-stage synchronisers, and test_clk is a divided lap clock for a frequency counter, so all of those are
@@ -54,36 +54,36 @@ repairs timing at both corners, in place of the flow's own repair in CTS.
 
 ## Results
 
-From `make flow` on the RTL with the gap watch and with bank words that reset to zero, 13 min of wall
-time on 2 threads while other jobs shared the machine:
+From `make flow` on the RTL with the shared Gray lap count and the clock gates, 6 min of wall time on
+2 threads while other jobs shared the machine:
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
-| Worst setup slack | 0.179 ns | 0.673 ns | at least 0 |
-| Worst hold slack | 0.268 ns | 0.113 ns | at least 0 |
+| Worst setup slack | 0.156 ns | 0.662 ns | at least 0 |
+| Worst hold slack | 0.291 ns | 0.123 ns | at least 0 |
 | Routing violations | 0 | | 0 |
 | Antenna violations | 0 | 0 | 0 |
 
-The worst setup path at both corners is the count into the half-lap copy, which has half a lap clock
-period (1 ns) from the rising to the falling edge. The worst hold paths are the synchronisers of rst_n and
-test at fast.
+The worst setup path at slow is the lap parity into its half-lap copy, which has half a lap clock period
+(1 ns) from the rising to the falling edge. The worst hold path at fast is the epoch synchroniser of the
+gap watch.
 
 The ck nets are compared at the fast corner, where a unit delay is about 60 ps at 0.85 V. Each delay is
 the wire delay from the pin to the farthest clock pin of the bank.
 
 | Net | Delay at fast | Routed load at typical |
 |---|---|---|
-| ck[0] | 7.24 ps | 175.5 fF |
-| ck[1] | 7.15 ps | 175.0 fF |
-| ck[2] | 7.12 ps | 174.6 fF |
-| ck[3] | 7.44 ps | 180.7 fF |
-| Spread | 0.32 ps (limit 0.01 unit, 0.6 ps) | |
+| ck[0] | 3.49 ps | 117.4 fF |
+| ck[1] | 3.43 ps | 116.5 fF |
+| ck[2] | 3.34 ps | 117.1 fF |
+| ck[3] | 3.25 ps | 113.1 fF |
+| Spread | 0.24 ps (limit 0.01 unit, 0.6 ps) | |
 
-Within one column the delay grows from about 1.1 ps at the bottom row to 7.2 ps at the top, so the
-registers of t[0] and t[30] sample about 4 ps (0.07 unit at fast) apart. This is the same in every bank.
+Each column now holds 33 or 34 clocked registers where it held 51, so the ck loads fell by about 60 fF
+and the delay to the top of a column from 7.2 ps to about 3.4 ps.
 
 Every t net now runs through the four columns to four D pins and the dummy buffer at its pin, and its routed
-load is 16.0 to 21.1 fF. `benches/routed_loads.cir` holds every net's value, and the converter decks include
+load is 15.3 to 21.9 fF. `benches/routed_loads.cir` holds every net's value, and the converter decks include
 it in place of the earlier estimates (15 fF for each t net, 120 fF for each ck net). The mismatch, ring and
 words benches keep the estimates.
 
@@ -96,27 +96,51 @@ record 50 samples after start. OpenSTA's own propagation of input activity is no
 the encoders and the subtractor it sums to several GHz on some nets. OpenSTA books no switching power on a
 net driven by a port, so the t and ck nets stay in the analog half, which simulates them with their loads.
 
-The power bench's post script (`greyring/power.py`) synthesises the RTL with Yosys at the typical Liberty,
-runs the same activity bench on that netlist, and adds the result to the deck's analog_mw. It takes a few
-seconds. The flow prints the same figure for the routed netlist with its extracted wiring and clock trees.
+The power bench's post script (`greyring/power.py`) synthesises the RTL with Yosys at the typical Liberty
+(with SYNTHESIS defined, so the clock gates are the kit's sg13g2_lgcp_1), runs the same activity bench on
+that netlist, and adds the result to the deck's analog_mw. It takes a few seconds. The flow prints the same
+figure for the routed netlist with its extracted wiring and clock trees.
 
-| Logic power at typical | Post script (synthesis, no wires) | Flow (routed) |
+We checked the activity behind these figures. The Icarus run has no delays, but its VCD holds no net that
+changes twice in one time step (none in 469462 changes), so no zero-delay glitch is booked as a toggle.
+Real glitches in the encoders and the sum are missing instead, so the combinational figure is a lower
+bound. Each t net carries 3e8 transitions a second (twice a lap), clk and the ck nets 5e7 from their
+clocks, and the gated lap clocks take their rates from the VCD (1.2e8 for the gap watch). The t, ck and clk
+nets are driven by ports, so OpenSTA books neither their wire nor their pin loads, and the Liberty's
+internal power leaves out the pin capacitance, so nothing is counted in both halves. In the synthesised
+netlist t[0] and clk drive their flip-flops directly, so those two nets are booked nowhere by the post
+script (about 10 uW). In the routed netlist they are buffered and booked.
+
+| Logic power at typical | Post script, before | Post script, after | Flow, after |
+|---|---|---|---|
+| Sequential | 1.013 mW | 0.577 mW | 0.581 mW |
+| Combinational | 0.278 mW | 0.210 mW | 0.460 mW |
+| Clock | 0.011 mW | 0.025 mW | 0.127 mW |
+| Total | 1.302 mW | 0.811 mW | 1.168 mW |
+
+The "before" column is the RTL with four lap samples, a binary lap counter and its ten-bit copy, run
+through `python3 -c 'from greyring import power; power.logic_power_mw(...)'` at the same settings. The
+routed figure of that RTL was 1.91 mW in `make flow`. The "after" columns come from the power bench's post
+script and from `make flow` on the present RTL.
+
+Instance by instance (OpenSTA `report_power -instances` on the same netlists and activity), the saving
+came from these places:
+
+| Part | Before | After |
 |---|---|---|
-| Sequential | 0.86 mW | 0.87 mW |
-| Combinational | 0.32 mW | 0.64 mW |
-| Clock | 0.01 mW | 0.15 mW |
-| Total | 1.19 mW | 1.65 mW |
+| Bank word registers (124, ck) | 321 uW | 321 uW |
+| Lap samples in the banks (80, then 11) | 142 uW | 20 uW |
+| Lap counter, copy and carry (t[0]), with its clock gates | 210 uW | 69 uW |
+| Gap watch (t[0]), with its clock gate | 149 uW | 83 uW |
+| Test synchroniser and divider (t[0]), with its clock gate | 40 uW | 19 uW |
+| Second rank (clk) | 111 uW | 48 uW |
+| Combinational | 278 uW | 210 uW |
 
-The power bench (`signoff sim signoff/grey_ring.toml power --corner tt --out build/p`, 9.8 min of CPU, on
-the RTL before the gap watch) gave analog_mw = 0.459 from the deck and logic_mw = 1.188 from the post
-script, so total_mw = 1.646 against the row's 0.8 mW. The routed logic with the gap watch reads 1.91 mW in
-the flow. The row is not met.
+In the routed logic the bank word registers still take 323 uW, the combinational cells with their wiring
+409 uW, the lap clock tree 59 uW (six buf_4 for 14 sinks), the clk tree 34 uW and the 30 dummy t loads
+51 uW (each buf_1 switches its output with nothing on it).
 
-The post script reads low by about 0.46 mW, which is the routed wiring (0.32 mW) and the two clock trees
-(0.13 mW). Both are far
-above the 0.25 mW that the logic was given. The flip-flops clocked by ck take 0.46 mW (the 124 bank
-registers see a data toggle 300 million times a second), the lap counter and its copy about 0.25 mW, and
-the sum and saturation logic most of the rest.
+POWER_BENCH_TEXT
 
 ## Open points
 

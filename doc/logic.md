@@ -1,16 +1,31 @@
 # Conversion logic
 
 grey_ring_logic turns the four bank readings of the ring into one 13-bit code per clk period. Each bank
-latches the 31 taps and the lap count at its ck edge, and the encoder turns the word into a position from
-0 to 61. A bank's reading is 62 laps plus position, and the code is the sum over the four banks of how far
-that reading moved since the previous clk edge, in quarter unit delays. At 25 MS/s the code is 248 times
-the ring frequency times 40 ns, so a ring at 100 MHz reads about 992.
+latches the 31 taps at its ck edge, and the encoder turns the word into a position from 0 to 61. A bank's
+reading is 62 laps plus position, and the code is the sum over the four banks of how far that reading
+moved since the previous clk edge, in quarter unit delays. At 25 MS/s the code is 248 times the ring
+frequency times 40 ns, so a ring at 100 MHz reads about 992.
 
-The lap counter is clocked by t[0], which rises at position 0, and a copy of it is taken when t[0] falls
-at position 31. The lap guard reads the counter for positions 16 to 46, the copy for 47 to 61 and the
-copy plus one for 0 to 15, so neither is read within a quarter lap of its own edge. The difference is
-taken at full width and saturates at 8191. valid is low for the first samples after start and whenever a
-bank moved more than 21 laps in one sample.
+The four ck edges fall within four unit delays of each other (1.25 units apart, modulo one unit), so the
+banks can never be half a lap apart. We therefore read the lap count once and place banks 1 to 3 against
+bank 0 by position alone. A bank's offset is its position minus bank 0's, taken between -31 and 30, and
+its reading is bank 0's reading plus that offset. For example, bank 0 at position 61 and bank 3 at 2 give
+an offset of 3, and bank 3 is one lap ahead. The sum of the four movements is then four times bank 0's
+movement plus the change in the three offsets.
+
+The lap counter counts in Gray code on the rising edge of t[0] (position 0), so exactly one bit moves per
+lap. Its binary parity is copied on the falling edge of t[0] (position 31). The eleven bits (count and
+copy) are sampled three to a bank (two in bank 3), which keeps the ck loads alike. Because a single bit
+moves at a time, the pieces always make up either the lap before an edge or the lap after it. The lap
+guard reads the count for bank 0 positions 16 to 46. For 47 to 61 it takes the settled count, which is
+the count less one when its parity differs from the copy, and for 0 to 15 the settled count plus one.
+Neither is read within a quarter lap of its own edge. The difference is taken at full width and saturates
+at 8191. valid is low for the first samples after start and whenever a bank moved more than 21 laps in
+one sample.
+
+Only the parity and bit 0 of the count are clocked every lap. Bits 2:1, 5:3 and 9:6 sit behind the kit's
+clock gates (sg13g2_lgcp_1, a behavioural latch and AND in simulation), which open only in the lap before
+one of their bits moves. The test-mode divider is gated the same way and gets no clock while test is low.
 
 | Port | Direction | Width | Use |
 |---|---|---|---|
@@ -28,20 +43,26 @@ bank moved more than 21 laps in one sample.
 
 The lap counter has 10 bits, so a clk gap of 1024 laps or more wraps it, and the lap check alone then
 sees a small lap step. Before the gap watch, a 5 us gap at a unit delay of 0.078 ns (1034 laps) gave code
-2458 with valid high. The gap watch counts, in the t[0] domain, the laps for which a two-bit Gray epoch
-moved on by every clk edge has not changed, and raises a flag once 63 laps have passed. The clk domain
-reads the flag of its own epoch at the edge that ends the gap, and the code of the next edge is then 8191
-with valid low. Because the flags are kept per epoch and an epoch returns only every fourth clk edge, a
-slow ring that has not yet cleared the flag after the gap cannot mark the samples that follow. A gap of
-63 laps already spans more than 33 laps, which is full scale, so the flag never changes a code that the
-count would not already saturate.
+2458 with valid high. The gap watch syncs a two-bit Gray epoch, moved on by every clk edge, into the t[0]
+domain. It counts, in ticks of four laps, how long the epoch has not changed, and raises a flag once 15
+ticks (about 60 laps) have passed. The clk domain reads the flag of its own epoch at the edge that ends
+the gap, and the code of the next edge is then 8191 with valid low. Because the flags are kept per epoch
+and an epoch returns only every fourth clk edge, a slow ring that has not yet cleared the flag after the
+gap cannot mark the samples that follow. The flag clears on the same edge at which the synced epoch moves,
+at most three laps (100 ns at a unit delay of 0.401 ns) after the clk edge, against 160 ns before the epoch
+returns. A gap of 56 laps or more already spans more than 33 laps, which is full scale, so the flag never
+changes a code that the count would not already saturate.
+
+Only the two sync stages run every lap. epoch_seen, the tick count and the flags are clocked through a
+clock gate that opens at a tick (every fourth lap) or when the synced epoch moves.
 
 | Register | Domain | Width | Use |
 |---|---|---|---|
 | clk_epoch | clk | 2 | Gray count of clk edges |
-| epoch_pipe, epoch_seen | t[0] | 6 | synchroniser and last epoch seen |
-| idle_laps | t[0] | 6 | laps since the epoch last moved, saturating at 63 |
-| idle_flag | t[0] | 4 | idle_laps saturated, one flag per epoch |
+| epoch_pipe | t[0] | 4 | synchroniser |
+| epoch_seen | t[0], gated | 2 | last epoch seen |
+| idle_ticks | t[0], gated | 4 | ticks of four laps since the epoch last moved, saturating at 15 |
+| idle_flag | t[0], gated | 4 | idle_ticks saturated, one flag per epoch |
 | idle_gap | clk | 1 | flag of the current epoch, read at the clk edge |
 
 Normal conversion is unchanged: the codes, the valid timing (first valid code at the seventh clk edge after
@@ -84,7 +105,7 @@ edge and at every output change.
 | logic.cases | 57 | |
 | logic.failures | 0 | at most 0 |
 | logic.reset_unknowns | 0 | at most 0 |
-| logic.cpu_s | 67 | |
+| logic.cpu_s | 71 | |
 
 The sample across a removed clk pulse, from the same run:
 
@@ -101,9 +122,11 @@ Every gap of 120 ns and longer that spans more than 21 laps read valid low, and 
 33 laps read 8191. The wrapping gaps (1034 laps at 0.078 ns, 2068 at 0.039 ns, 1027 at 0.157 ns) read
 8191 with valid low.
 
-The planted fault tests/faults/lap_guard_window.patch starts the copy window at 48, so that a bank read at
-position 47 takes the copy plus one. `signoff run signoff/grey_ring.toml --only faults` reported it caught
-by the logic_bench row with 168 failures, which fall in 41 of the 57 cases.
+The planted fault tests/faults/lap_guard_window.patch starts the settled-count window at 48, so that a
+sample read at bank 0 position 47 takes the settled count plus one. `python3 -m greyring.logic` on a copy
+of the project with the patch applied gave 12 failures in 6 of the 57 cases (steady and pulse_removed at
+0.317 and 0.157 ns, steady at 0.063 ns, and test_mid). Before the lap count was shared, each bank had its
+own guard and `signoff run signoff/grey_ring.toml --only faults` found 168 failures in 41 cases.
 
 ## Removed clk pulse, for the datasheet
 
