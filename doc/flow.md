@@ -140,7 +140,22 @@ In the routed logic the bank word registers still take 323 uW, the combinational
 409 uW, the lap clock tree 59 uW (six buf_4 for 14 sinks), the clk tree 34 uW and the 30 dummy t loads
 51 uW (each buf_1 switches its output with nothing on it).
 
-POWER_BENCH_TEXT
+The power bench (`signoff sim signoff/grey_ring.toml power --corner tt --out build/sim_power`, 9 min of
+CPU) gave analog_mw = 0.497 from the deck (vring 276 uW, taps 177 uW, ck 44 uW) and logic_mw = 0.811 from
+the post script, so total_mw = 1.308 against the row's 0.8 mW. The routed logic reads 1.168 mW in
+`make flow`, which would make the row about 1.66 mW. The row is not met. The last clean-clone run
+read analog 0.50 mW and logic 1.30 mW. The ck loads in `benches/routed_loads.cir` fell from about 176 fF
+to 116 fF per net, and the deck's ck share is now 44 uW.
+
+The largest parts left are the bank word registers (321 uW), the encoders and the sum, and in the routed
+logic the wiring, the lap clock tree and the dummy t loads. The bank registers take about 1.6 uW each for
+their clock at 25 MHz and about 1 uW for their data pin, which sees a t toggle 300 million times a second.
+Gating each t net at its pin with a window that opens at the clk fall and closes after ck[3] would take
+most of the data-pin part away and would also take the column wiring off the level shifters. That change
+moves the tap loads and the sampling path, so it needs the converter benches again and is not made here.
+`signoff sim signoff/grey_ring.toml convert --corner tt --out build/sim_convert` on the present RTL and
+routed loads met converts_typ (0.024 codes), startup_count (0.60 codes) and startup_samples (12), with a
+mean code of 977.5.
 
 ## Open points
 

@@ -97,8 +97,7 @@ edge and at every output change.
 
 ## Results
 
-`make logic`, which runs `python3 -m greyring.logic`, and `signoff sim signoff/grey_ring.toml logic
---corner tt --out build/l` gave:
+`make logic`, which runs `python3 -m greyring.logic`, gave:
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -107,7 +106,10 @@ edge and at every output change.
 | logic.reset_unknowns | 0 | at most 0 |
 | logic.cpu_s | 71 | |
 
-The sample across a removed clk pulse, from the same run:
+The bench log of this run matches that of the RTL before the shared lap count line for line. The sample
+across a removed clk pulse is tabulated below from an earlier run. The present model ring gives other
+counts at these unit delays (1010 over 4 laps at 0.401 ns, for example), and the table has not been
+redone:
 
 | Unit delay (ns) | Ring (MHz) | Count over 80 ns | Laps | code | valid |
 |---|---|---|---|---|---|
