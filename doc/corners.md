@@ -27,8 +27,10 @@ crossing corners take the process corner's resistor and capacitor corners unless
 | ss, -40 C, 1.32 V (slow_high_supply) | mc | the operating point converged by no method | not measured |
 | ff, 125 C, 1.08 V (fast_low_supply) | loop | 71.2 deg running, 88.7 deg stopped, crossover 9.65 MHz | loop_crossover missed |
 | ff, 125 C, 1.08 V (fast_low_supply) | mc | banks -0.031, -0.107, -0.199 unit | edge spacing missed |
+| ff, 125 C, 1.08 V (fast_low_supply) | mc, gate-load chain | banks -0.039, -0.093, -0.096 unit | within 0.125 |
 | ss, -40 C, 1.08 V, cap bcs (slow_cap_bcs) | loop | 68.2 deg running, 82.9 deg stopped, crossover 11.3 MHz | met |
 | ss, -40 C, 1.08 V, cap bcs (slow_cap_bcs) | mc | banks +0.020, +0.027, +0.055 unit | within 0.125 |
+| ss, -40 C, 1.08 V, cap bcs (slow_cap_bcs) | mc, gate-load chain | banks +0.024, +0.051, +0.076 unit | within 0.125 |
 | ff, 125 C, 1.32 V, cap wcs (fast_cap_wcs) | loop | 65.7 deg running, 88.4 deg stopped, crossover 11.2 MHz | met |
 | ff, 125 C, 1.32 V, cap wcs (fast_cap_wcs) | mc | banks -0.059, -0.145, -0.147 unit | edge spacing missed |
 
@@ -38,10 +40,15 @@ later backed out for noise (doc/failures.md). With the final buffer (48u/0.7u pa
 the loop was not rerun at the crossings; at the sign-off corners it read 71.1 and 68.2 degrees running at
 slow and fast (clean-clone check of d53e1e5).
 
-Swapping the capacitor corners moves bank 3 by about 0.07 unit at both ends (+0.129 to +0.055 at slow,
--0.205 to -0.147 at fast), which is the chain's MIM share of its load.
+With the chain's earlier NMOS and MIM loads, swapping the capacitor corners moved bank 3 by about 0.07
+unit at both ends (+0.129 to +0.055 at slow, -0.205 to -0.147 at fast), which was the chain's MIM share of
+its load. The rows marked "gate-load chain" are from the present chain, whose loads are NMOS and PMOS gates
+with no MIM (doc/failures.md, "Chain loads of a tap's make-up"). Its slow_cap_bcs figures are within 0.002
+unit of its slow ones (+0.023, +0.050, +0.075), so the capacitor corner no longer moves it. The other
+crossings were not rerun on it.
 
 Two rows miss at the crossings. The loop's crossover falls under 10 MHz at 125 C with the supply at 1.08 V,
 at ss (6.7 MHz) and at ff (9.7 MHz), where the OTA's fixed tail current gives the least gm. The phase margin holds everywhere, so the loop is stable there and settles more slowly.
-The edge spacing at ff, 125 C, 1.08 V and at fast with cap wcs reads like the fast corner's, where the chain
-runs ahead of the ring (doc/failures.md, "Chain against the ring over process"). Both stand in `signoff/pending` under crossings.
+The edge spacing at ff, 125 C, 1.08 V and at fast with cap wcs read like the fast corner's, where the chain
+runs ahead of the ring (doc/failures.md, "Chain against the ring over process"). With the gate-load chain,
+ff, 125 C, 1.08 V reads 0.096 unit, and fast_cap_wcs was not rerun. Both stand in `signoff/pending` under crossings.

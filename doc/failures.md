@@ -329,3 +329,48 @@ minutes of the 8 cores with no idle time, so the 60 minutes are not met.
 In the clean-clone check of d53e1e5 the stopped bench found no operating point at tt once the OTA's mirror
 had gone to 10u. The deck now gives the stopped ring's pattern, vring and the buffer input as .nodeset
 values, and read 0.0035 uA (`signoff sim signoff/grey_ring.toml stopped --corner tt`).
+
+## Chain loads of a tap's make-up
+A probe deck (not kept) drove each kind of tap and chain load from an ideal 0.80 V ramp and took the charge
+to half swing at tt, slow and fast. Against tt, the slow and fast corners scale the next unit's gate by 0.94
+and 1.07, a shifter's in by 0.95 and 1.05, its inb by 0.95 and 1.07, an NMOS gate load by 0.95 and 1.06 and
+a PMOS gate load by 0.94 and 1.08. cap_cmim goes the other way (1.10 and 0.90 with its cap corner), and the
+extracted wire does not move. A tap carries about 3 fF of wire beside 16 fF of gates, while a chain node
+carries 5 to 9 fF of track per unit, so the chain runs ahead of the ring at fast and behind it at slow, and
+the MIM made that worse.
+
+Hand runs of the mismatch deck at nominal, with the extracted chain's wiring and its loads replaced by
+schematic gate loads of the same charge at tt, moved bank 3 from tt to fast by -0.25 unit with the old
+NMOS and MIM blend, and by -0.12, -0.11 and -0.10 with no MIM and a PMOS share of 26%, 50% and 100% of the
+load. Taking out the MIM halves the spread, and the split between NMOS and PMOS gates hardly matters.
+
+The chain's loads are now NMOS gates with every terminal on vss and PMOS gates with every terminal on
+vring, half of the charge each, and no MIM. The PMOS loads are drawn in two rows over the vring rail with a
+second vring rail above them. Drawn and extracted at the first sizes, they read 0.09, 0.09 and 0.22 unit
+early at tt, although the same sizes as schematic devices on the same wiring read within 0.013. In a
+probe at tt, the kit's model gives a 17-finger NMOS 28% less charge to half swing than 17 single-finger
+devices of the same width, which is how the extraction writes them, but that does not explain the sign,
+and the cause is not known. The trim was therefore made on the drawn chain, with the edge-stage loads
+scaled by 1.12 and the bank loads by 1.15.
+
+Mismatch deck at nominal, bank offsets from the quarters on the ring's own phase
+(`signoff sim signoff/grey_ring.toml mc --corner C --samples 0`, and `benches/crossings.toml` for the crossings):
+
+| Corner | NMOS and MIM blend | NMOS and PMOS gates |
+|---|---|---|
+| tt | +0.010, -0.017, +0.015 | +0.006, +0.002, +0.009 |
+| slow | +0.047, +0.035, +0.129 (earlier run) | +0.023, +0.050, +0.075 |
+| fast | -0.108, -0.168, -0.235 | -0.067, -0.122, -0.167 |
+| fast_low_supply | -0.031, -0.107, -0.199 (earlier run) | -0.039, -0.093, -0.096 |
+| slow_cap_bcs | +0.020, +0.027, +0.055 (earlier run) | +0.024, +0.051, +0.076 |
+
+The blend's tt and fast figures are from runs on the same ring and buffer as the new ones, and the rest
+from the runs recorded in doc/corners.md. Bank 3 at fast is still 0.167 unit off, against the 0.125 of the
+sampling_spacing row, so the chain still runs ahead of the ring there, now from its track wiring alone.
+The transfer bench (`signoff sim signoff/grey_ring.toml transfer --corner fast`) was not run on the new
+chain. The row stays in `signoff/pending`. The tracks' share of a chain node's load is the remaining
+cause: shorter tracks, or wiring that a tap sees as well, would bring it down.
+
+The drawn chain passes `signoff run signoff/edge_chain.toml -j 2` (DRC, LVS, chain_ratio and the
+chain_unit_missing fault). chain_ratio reads 1.018, 1.020 and 1.014 at tt, slow and fast, against 1.009
+and 1.016 at slow and fast before.
