@@ -261,7 +261,7 @@ worked by reading. Its findings and what was done with them are below.
      - The MIM share of the loads differs from node to node, so the capacitor corners move ck3 by about
        0.06 unit.
      - major
-     - The loads are NMOS and PMOS gates with no MIM, and slow_cap_bcs reads within 0.002 unit of slow.
+     - Not changed yet.
      - The crossing runs with the capacitor corners swapped (doc/corners.md).
    * - CR5
      - b1 and b3 carry held loads where b0 and b2 drive real replicas, which differ in Miller charge and in

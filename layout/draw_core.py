@@ -14,14 +14,36 @@ START_P_ENABLE = (0.15, 1)
 START_N_TAP = (1.7, 1)
 START_N_ENABLE = (3.0, 2)
 LOAD_N = {
-    "e0": (45.6, 19), "e1": (45.6, 19), "e2": (45.6, 19), "e3": (45.6, 19), "e4": (52.8, 22),
-    "a0": (57.6, 24), "b0": (36.0, 15), "a1": (57.6, 24), "b1": (57.6, 24), "a2": (36.0, 15),
-    "b2": (36.0, 15), "a3": (57.6, 24), "b3": (57.6, 24), "x4": (74.4, 31),
+    "e0": (76.8, 32),
+    "e1": (76.8, 32),
+    "e2": (76.8, 32),
+    "e3": (76.8, 32),
+    "e4": (91.2, 38),
+    "a0": (81.6, 34),
+    "b0": (40.8, 17),
+    "a1": (81.6, 34),
+    "b1": (81.6, 34),
+    "a2": (40.8, 17),
+    "b2": (40.8, 17),
+    "a3": (81.6, 34),
+    "b3": (81.6, 34),
+    "x4": (76.8, 32),
 }
-LOAD_P = {
-    "e0": (52.8, 22), "e1": (52.8, 22), "e2": (52.8, 22), "e3": (52.8, 22), "e4": (62.4, 26),
-    "a0": (69.6, 29), "b0": (40.8, 17), "a1": (69.6, 29), "b1": (69.6, 29), "a2": (40.8, 17),
-    "b2": (40.8, 17), "a3": (69.6, 29), "b3": (69.6, 29), "x4": (86.4, 36),
+LOAD_MIM = {
+    "e0": 2.04,
+    "e1": 2.04,
+    "e2": 2.04,
+    "e3": 2.04,
+    "e4": 2.04,
+    "a0": 4.62,
+    "b0": 4.62,
+    "a1": 4.62,
+    "b1": 4.62,
+    "a2": 4.62,
+    "b2": 4.62,
+    "a3": 4.62,
+    "b3": 4.62,
+    "x4": 7.33,
 }
 LENGTH = 0.13
 
@@ -343,15 +365,15 @@ def draw_ring():
 # Chain geometry in um. Fifteen Metal3 tracks run the length of the unit row, one for each chain net, and
 # carry every stage's input and output past the interleaved units. The tracks are spread over the unit row
 # and the first load row to keep their coupling low, and neighbouring nets switch more than a unit delay
-# apart. The NMOS loads sit in two rows under the vss rail and the PMOS loads in two rows over the vring rail.
+# apart. The load NMOS sit in two rows under the vss rail and the MIM loads over the units.
 TRACK_PITCH = 0.78
 TRACK_BOTTOM = -2.5
 TRACK_WIDTH = 0.2
 TRACKS = ["e0", "a2", "clk", "e3", "a0", "e4", "b0", "x4", "e1", "b2", "a1", "b3", "e2", "a3", "b1"]
+MIM_CENTER = 4.7
 LOAD_GAP = 1.0
 LOAD_TOP = -0.42
 LOAD_BAR_GAP = 0.9
-WELL_GAP = 0.61       # PMOS active to an n-tap, as in the unit row
 
 
 def track_y(net):
@@ -387,11 +409,11 @@ def stage_order():
     return order
 
 
-def draw_load(drawing, x, kind, size, top, bar, rail):
-    """Gate-load device with every source and drain on its rail and its fingers joined on a strapped poly
-    bar. Returns the device width and the finger positions."""
-    w, ng = size
-    cell = drawing.pcell("nmos" if kind == "n" else "pmos", {"w": f"{w:g}u", "l": f"{LENGTH:g}u", "ng": str(ng)})
+def draw_load(drawing, x, node, top, bar, rail):
+    """Gate-load NMOS with every source and drain on vss and its fingers joined on a strapped poly bar.
+    Returns the device width and the finger positions."""
+    w, ng = LOAD_N[node]
+    cell = drawing.pcell("nmos", {"w": f"{w:g}u", "l": f"{LENGTH:g}u", "ng": str(ng)})
     activ = pya.Region(cell.begin_shapes_rec(drawing.index["activ"])).bbox().to_dtype(drawing.layout.dbu)
     drawing.place(cell, x - activ.left, top - activ.top)
     bottom = top - activ.height()
@@ -409,28 +431,6 @@ def draw_load(drawing, x, kind, size, top, bar, rail):
     drawing.box("poly", min(fingers) - 0.15, bar - 0.15, max(fingers) + 0.15, bar + 0.15)
     drawing.box("m1", min(fingers) - 0.13, bar - PAD / 2, max(fingers) + 0.13, bar + PAD / 2)
     return activ.width(), fingers
-
-
-def load_rows(drawing, kind, sizes, rows, landings, blocked, start):
-    """Two load rows with their gate bars facing, each device tied to its node's track. rows maps a row to
-    (active top, bar, rail). Returns the end of the longer row."""
-    nodes = {row: [] for row in rows}
-    for node in sorted(sizes, key=lambda node: -sizes[node][1]):
-        lengths = {row: sum(sizes[n][1] for n in nodes[row]) for row in rows}
-        nodes[min(lengths, key=lengths.get)].append(node)
-    ends = []
-    for row, (top, bar, rail) in rows.items():
-        x = start
-        for node in sorted(nodes[row], key=list(sizes).index):
-            width, fingers = draw_load(drawing, x, kind, sizes[node], top, bar, rail)
-            point = next(f for f in fingers if all(abs(f - other) > 0.8 for other in blocked)
-                         and all(abs(f - other) > 0.6 for other in landings[node]))
-            blocked.append(point)
-            via_stack(drawing, point, bar, 4)
-            to_track(drawing, point, bar, node)
-            x += width + LOAD_GAP
-        ends.append(x)
-    return max(ends)
 
 
 def draw_chain():
@@ -462,37 +462,55 @@ def draw_chain():
         drawing.box("m3", pitch / 2, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
         drawing.label("m3", net, right - 0.2, y, right - 0.3, y - 0.1, right - 0.1, y + 0.1)
 
-    # NMOS loads in two rows below the vss rail
-    finger_n = max(w / ng for w, ng in LOAD_N.values())
-    bar_a = LOAD_TOP - finger_n - 0.4
+    # MIM loads over the unit row, each plate strapped on Metal5 down to the second vss rail and its top
+    # plate carried on TopMetal1 to a via stack, then on Metal4 to the node's track
+    bar_a = LOAD_TOP - max(w / ng for w, ng in LOAD_N.values()) - 0.4
     bar_b = bar_a - LOAD_BAR_GAP
     top_b = bar_b - 0.4
-    rail_b = top_b - finger_n - 0.42
+    rail_b = top_b - max(w / ng for w, ng in LOAD_N.values()) - 0.42
     blocked = []
-    rows = {"a": (LOAD_TOP, bar_a, 0), "b": (top_b, bar_b, rail_b)}
-    ends = [load_rows(drawing, "n", LOAD_N, rows, landings, blocked, pitch)]
+    x = pitch
+    for node, side in LOAD_MIM.items():
+        y = MIM_CENTER - side / 2
+        drawing.place(drawing.pcell("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}), x + 0.6, y)
+        drawing.box("m5", x, rail_b - VSS_RAIL + 0.05, x + 1.0, y)
+        via_stack(drawing, x + 0.5, rail_b - VSS_RAIL / 2, 5)
+        island = x + side + 1.2 + 0.9
+        while any(abs(island - other) < 0.6 for other in landings[node]):
+            island += 0.05
+        drawing.box("topm1", x + 0.6, MIM_CENTER - 0.82, island + 0.66, MIM_CENTER + 0.82)
+        drawing.box("m5", island - 0.31, MIM_CENTER - 0.31, island + 0.31, MIM_CENTER + 0.31)
+        drawing.box("topvia1", island - 0.21, MIM_CENTER - 0.21, island + 0.21, MIM_CENTER + 0.21)
+        drawing.box("via4", island - VIA / 2, MIM_CENTER - VIA / 2, island + VIA / 2, MIM_CENTER + VIA / 2)
+        drawing.box("m4", island - 0.2, MIM_CENTER - 0.2, island + 0.2, MIM_CENTER + 0.2)
+        to_track(drawing, island, MIM_CENTER, node)
+        blocked += [x + 0.5, island]
+        x = island + 2.5
 
-    # PMOS loads in two rows above the vring rail
-    finger_p = max(w / ng for w, ng in LOAD_P.values())
-    top_c = row_top() + WELL_GAP + finger_p
-    bar_c = top_c + 0.4
-    bar_d = bar_c + LOAD_BAR_GAP
-    top_d = bar_d + 0.4 + finger_p
-    rail_d = top_d + WELL_GAP
-    rows = {"c": (top_c, bar_c, row_top()), "d": (top_d, bar_d, rail_d)}
-    ends.append(load_rows(drawing, "p", LOAD_P, rows, landings, blocked, pitch))
+    # load NMOS in two rows below the vss rail, their gate bars facing each other
+    rows = {"a": [], "b": []}
+    for node in sorted(LOAD_N, key=lambda node: -LOAD_N[node][1]):
+        lengths = {row: sum(LOAD_N[n][1] for n in rows[row]) for row in rows}
+        rows[min(lengths, key=lengths.get)].append(node)
+    ends = []
+    for row, nodes in rows.items():
+        x = pitch
+        for node in sorted(nodes, key=list(LOAD_N).index):
+            if row == "a":
+                width, fingers = draw_load(drawing, x, node, LOAD_TOP, bar_a, 0)
+                bar = bar_a
+            else:
+                width, fingers = draw_load(drawing, x, node, top_b, bar_b, rail_b)
+                bar = bar_b
+            point = next(f for f in fingers if all(abs(f - other) > 0.8 for other in blocked)
+                         and all(abs(f - other) > 0.6 for other in landings[node]))
+            blocked.append(point)
+            via_stack(drawing, point, bar, 4)
+            to_track(drawing, point, bar, node)
+            x += width + LOAD_GAP
+        ends.append(x)
     if max(ends) > end - pitch:
         raise RuntimeError(f"the load rows ({max(ends):.1f} um) are longer than the unit row ({end:.1f} um)")
-    drawing.box("nwell", -0.4, row_top(), end + 0.4, rail_d + 1.24)
-    for top in (top_c, top_d):
-        drawing.box("psd", 0.2, top - finger_p - 0.3, end - 0.2, top + 0.3)
-
-    # second vring rail, tied to the first at both ends
-    length = f"{end:.3f}u"
-    drawing.place(drawing.pcell("ntap1", {"w": length, "l": "1u"}), 0, rail_d)
-    drawing.box("m1", 0, rail_d, end, rail_d + 1.0)
-    drawing.box("m1", 0, row_top() - 0.01, 0.6, rail_d + 0.01)
-    drawing.box("m1", end - 0.6, row_top() - 0.01, end, rail_d + 0.01)
 
     # second vss rail, tied to the first at both ends
     length = f"{end:.3f}u"

@@ -27,10 +27,10 @@ crossing corners take the process corner's resistor and capacitor corners unless
 | ss, -40 C, 1.32 V (slow_high_supply) | mc | the operating point converged by no method | not measured |
 | ff, 125 C, 1.08 V (fast_low_supply) | loop | 71.2 deg running, 88.7 deg stopped, crossover 9.65 MHz | loop_crossover missed |
 | ff, 125 C, 1.08 V (fast_low_supply) | mc | banks -0.031, -0.107, -0.199 unit | edge spacing missed |
-| ff, 125 C, 1.08 V (fast_low_supply) | mc, gate-load chain | banks -0.039, -0.093, -0.096 unit | within 0.125 |
+| ff, 125 C, 1.08 V (fast_low_supply) | mc, gate-load chain (not kept) | banks -0.039, -0.093, -0.096 unit | within 0.125 |
 | ss, -40 C, 1.08 V, cap bcs (slow_cap_bcs) | loop | 68.2 deg running, 82.9 deg stopped, crossover 11.3 MHz | met |
 | ss, -40 C, 1.08 V, cap bcs (slow_cap_bcs) | mc | banks +0.020, +0.027, +0.055 unit | within 0.125 |
-| ss, -40 C, 1.08 V, cap bcs (slow_cap_bcs) | mc, gate-load chain | banks +0.024, +0.051, +0.076 unit | within 0.125 |
+| ss, -40 C, 1.08 V, cap bcs (slow_cap_bcs) | mc, gate-load chain (not kept) | banks +0.024, +0.051, +0.076 unit | within 0.125 |
 | ff, 125 C, 1.32 V, cap wcs (fast_cap_wcs) | loop | 65.7 deg running, 88.4 deg stopped, crossover 11.2 MHz | met |
 | ff, 125 C, 1.32 V, cap wcs (fast_cap_wcs) | mc | banks -0.059, -0.145, -0.147 unit | edge spacing missed |
 
@@ -42,8 +42,8 @@ slow and fast (clean-clone check of d53e1e5).
 
 With the chain's earlier NMOS and MIM loads, swapping the capacitor corners moved bank 3 by about 0.07
 unit at both ends (+0.129 to +0.055 at slow, -0.205 to -0.147 at fast), which was the chain's MIM share of
-its load. The rows marked "gate-load chain" are from the present chain, whose loads are NMOS and PMOS gates
-with no MIM (doc/failures.md, "Chain loads of a tap's make-up"). Its slow_cap_bcs figures are within 0.002
+its load. The rows marked "gate-load chain" are from a chain whose loads were NMOS and PMOS gates with no MIM,
+which was not kept for its larger mismatch spread (doc/failures.md, "Chain loads of a tap's make-up"). Its slow_cap_bcs figures are within 0.002
 unit of its slow ones (+0.023, +0.050, +0.075), so the capacitor corner no longer moves it. The other
 crossings were not rerun on it.
 

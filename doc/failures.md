@@ -393,3 +393,11 @@ cause: shorter tracks, or wiring that a tap sees as well, would bring it down.
 The drawn chain passes `signoff run signoff/edge_chain.toml -j 2` (DRC, LVS, chain_ratio and the
 chain_unit_missing fault). chain_ratio reads 1.018, 1.020 and 1.014 at tt, slow and fast, against 1.009
 and 1.016 at slow and fast before.
+
+The gate-load chain was not kept. Over the twenty mismatch samples at tt it read 0.188 unit at worst, with
+three samples over 0.125, against 0.123 for the NMOS and MIM blend on the same deck and measure
+(`signoff sim signoff/grey_ring.toml mc --corner tt --samples 20`, quarters at the banks' mean). The kit
+draws one mismatch for each load device, and the gate loads now carry the whole extra charge where the MIM
+carried part of it with no mismatch of its own. The blend meets both spacing rows with the quarters at the
+banks' mean, so it stays the design. Splitting each gate load into separate single-finger devices, as the
+chain's units are, is the way to keep the better tracking without the spread.
