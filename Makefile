@@ -5,7 +5,7 @@ SIGNOFF := signoff
 JOBS ?= 8
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: typ corners crossings mc testmode model-sndr logic-build synth flow datasheet test check clean
+.PHONY: typ corners crossings mc testmode loop-step model-sndr logic-build synth flow datasheet test check clean
 
 include layout/layout.mk
 
@@ -53,6 +53,28 @@ mc: build/logic.vvp layout
 # the transfer bench holds the forced-pin runs at 0.75 and 0.85 V
 testmode: build/logic.vvp layout
 	$(SIGNOFF) sim $(CONFIG) transfer --corner tt --out build/testmode -j 1
+
+# the loop's small input step with the ring running, against the loop bench's .ac at each corner, on the
+# design and on a copy under build/ with the planted decap fault applied
+LOOP_STEP_CORNERS := tt slow fast
+LOOP_STEP_COPY := build/loop_step_decap_left_out
+
+loop-step: layout
+	rm -rf $(LOOP_STEP_COPY)
+	mkdir -p $(LOOP_STEP_COPY)/build
+	tar -c --exclude=./build --exclude=./.git . | tar -x -C $(LOOP_STEP_COPY)
+	cp -r build/gds build/layout $(LOOP_STEP_COPY)/build/
+	patch -s -d $(LOOP_STEP_COPY) -p1 < tests/faults/decap_left_out.patch
+	for root in . $(LOOP_STEP_COPY); do \
+	  for corner in $(LOOP_STEP_CORNERS); do \
+	    ( cd $$root && $(SIGNOFF) sim $(CONFIG) loop_step --corner $$corner --out build/loop_step_$$corner \
+	      > build/loop_step_$$corner.log 2>&1 ) & \
+	    ( cd $$root && $(SIGNOFF) sim $(CONFIG) loop --corner $$corner --out build/loop_$$corner \
+	      > build/loop_$$corner.log 2>&1 ); \
+	    wait; \
+	  done; \
+	done
+	python3 -m greyring.loopstep compare build $(LOOP_STEP_COPY)/build $(LOOP_STEP_CORNERS)
 
 # Icarus bench and reset test of the logic around the model's ring and edge chain
 .PHONY: logic

@@ -31,8 +31,10 @@ yet is listed in ``signoff/pending``.
      - major
      - The loop bench measures the running ring's current and conductance first and loads the stopped ring
        with both in the .ac.
-     - ``loop`` bench (figures ring_current_ua, ring_conductance_us). The transient step check with the ring
-       running is not built yet (pending).
+     - ``loop`` bench (figures ring_current_ua, ring_conductance_us), and ``make loop-step``: a 2 mV input
+       step with the ring running reads 67.0, 68.7 and 65.7 degrees at tt, slow and fast against the .ac's
+       69.5, 71.1 and 68.2, and the copy with ``decap_left_out`` applied fails both at every corner
+       (doc/loop_step.md).
    * - DR3
      - Opening the start gate steps vring's load from leakage to the ring's current. Samples counted during
        the droop average a transient.

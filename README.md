@@ -57,7 +57,9 @@ datasheet (doc/datasheet.md) holds that run's whole table. Rows that are not met
 | Routing violations (flow) | 0 | 0 | | | met |
 | Power at 0.80 V, analog plus logic (power) | at most 0.8 mW | 1.81 | | | pending (analog 0.50, logic 1.30) |
 
-The stopped-current figure comes from `signoff sim signoff/grey_ring.toml stopped --corner tt` after the
+The loop's transient step with the ring running (`make loop-step`) reads 67.0, 68.7 and 65.7 degrees at tt, slow
+and fast, 2.4 to 2.5 degrees under the .ac and so in agreement, and the copy without the decap fails both
+(doc/loop_step.md). The stopped-current figure comes from `signoff sim signoff/grey_ring.toml stopped --corner tt` after the
 check: in the check itself the stopped bench found no operating point, and the deck now gives the stopped
 ring's pattern as a first guess. The ck nets' delays in the routed logic spread by 0.32 ps at fast, against 0.01 unit (0.6 ps). The vring
 decap is 200 pF, forty units of a 22 um cap_cmim over a 176 um / 2 um PMOS, about 23,000 um2 (0.023 mm2).
@@ -76,6 +78,7 @@ Two commands set up and check a fresh machine:
 | `make typ` | the convert bench at tt | about 12 min |
 | `make corners` | transfer, ring, words, loop and supply at slow, tt and fast | about 1.5 h on 3 cores |
 | `make mc` | 20 mismatch samples of the ring, chain and ck shifters on the real buffer | about 10 min on 8 cores |
+| `make loop-step` | the loop's 2 mV input step with the ring running against the loop bench's .ac at slow, tt and fast, and both on a copy without the decap (doc/loop_step.md) | about 27 min on 2 cores |
 | `make testmode` | the transfer bench, which holds the forced-pin run stepped from 0.75 to 0.85 V | about 15 min on 4 cores |
 | `make layout`, `make lvs`, `make pex` | draw the ring and the chain, match and extract them | under a minute |
 | `make model-sndr` | the model bench at the fast corner | about 5 min |
@@ -117,7 +120,7 @@ the checks use and calls `make check`, which prints `signoff/pending` and its ow
 | greyring/ | Measurement code that reads the runs and prints their figures |
 | tests/ | pytest cases for the measurement code, with their inputs in `tests/cases/`, and the planted faults |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
-| doc/ | The datasheet, the design review table, the crossing runs, the design failures, the model, logic and flow notes, and the layout pictures |
+| doc/ | The datasheet, the design review table, the crossing runs, the loop step, the design failures, the model, logic and flow notes, and the layout pictures |
 
 ## Clock and ports
 

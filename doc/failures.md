@@ -329,3 +329,22 @@ minutes of the 8 cores with no idle time, so the 60 minutes are not met.
 In the clean-clone check of d53e1e5 the stopped bench found no operating point at tt once the OTA's mirror
 had gone to 10u. The deck now gives the stopped ring's pattern, vring and the buffer input as .nodeset
 values, and read 0.0035 uA (`signoff sim signoff/grey_ring.toml stopped --corner tt`).
+
+## Loop step larger than small signal
+A 5 mV step of the sense source read 65.8 degrees at tt on the rise and 68.1 on the fall
+(`signoff sim signoff/grey_ring.toml loop_step --corner tt --at step_mv=-5`, on the first single-step deck).
+The decap's charging current, about 50 uA at the step's steepest, passes through the pass device beside the
+ring's 79 uA, and the device's weak-inversion gm follows it. The deck now steps 2 mV up and back down and the
+post script fits both steps together, whose own margins differ by under one degree.
+
+## Loop step operating point at slow
+With reltol at 1e-4 in the step deck, the operating point at slow converged by no method and the run
+stopped. At the sign-off reltol it converges by source stepping, and at tt the two tolerances read margins
+within 0.1 degree of each other, so the deck keeps the default.
+
+## Lap means blind to the uncompensated loop
+With the decap left out, the loop crosses over near 400 MHz, about four times the lap rate at tt. Lap means
+null such a loop, and the 5 to 7 MHz input path barely excites it, so the copy's step read cleanly once its
+start-up ringing had died out, and a fit of it ran to its bounds (519 MHz, damping 0.02). The copy fails the
+step bench only because its ringing outlasts the 80 ns before the step. The post script therefore also fails
+any fitted loop faster than half the lap rate, so that a later step cannot pass such a copy.
