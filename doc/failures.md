@@ -401,3 +401,22 @@ draws one mismatch for each load device, and the gate loads now carry the whole 
 carried part of it with no mismatch of its own. The blend meets both spacing rows with the quarters at the
 banks' mean, so it stays the design. Splitting each gate load into separate single-finger devices, as the
 chain's units are, is the way to keep the better tracking without the spread.
+
+## Loop step larger than small signal
+A 5 mV step of the sense source read 65.8 degrees at tt on the rise and 68.1 on the fall
+(`signoff sim signoff/grey_ring.toml loop_step --corner tt --at step_mv=-5`, on the first single-step deck).
+The decap's charging current, about 50 uA at the step's steepest, passes through the pass device beside the
+ring's 79 uA, and the device's weak-inversion gm follows it. The deck now steps 2 mV up and back down and the
+post script fits both steps together, whose own margins differ by under one degree.
+
+## Loop step operating point at slow
+With reltol at 1e-4 in the step deck, the operating point at slow converged by no method and the run
+stopped. At the sign-off reltol it converges by source stepping, and at tt the two tolerances read margins
+within 0.1 degree of each other, so the deck keeps the default.
+
+## Lap means blind to the uncompensated loop
+With the decap left out, the loop crosses over near 400 MHz, about four times the lap rate at tt. Lap means
+null such a loop, and the 5 to 7 MHz input path barely excites it, so the copy's step read cleanly once its
+start-up ringing had died out, and a fit of it ran to its bounds (519 MHz, damping 0.02). The copy fails the
+step bench only because its ringing outlasts the 80 ns before the step. The post script therefore also fails
+any fitted loop faster than half the lap rate, so that a later step cannot pass such a copy.
