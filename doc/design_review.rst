@@ -296,3 +296,48 @@ worked by reading. Its findings and what was done with them are below.
      - minor
      - CI's time is printed and held under 60 minutes.
      - The elapsed time that ``make check`` prints, and each run's cpu_s.
+
+The logic's change to a lap count read once and split over the banks, a Gray-code lap counter with a
+one-bit parity copy, and clock gates on the counter, the gap watch and the test divider, departs from the
+plan's logic, so it was reviewed the same way. The reviewer had the specification, doc/logic.md and the
+RTL, and ran its own Icarus cases on copies of the RTL with the model's ring and edge chain (split lap word
+across every Gray bit and wrap, banks by position with bubbles, gated counter groups after reset and gaps,
+gaps of 50 to 69 and 1021 to 1048 laps, resets at 31 points of the lap at four unit delays, test-mode
+toggles mixed with gaps). It found no fault in the function.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR1
+     - doc/logic.md said that neither the count nor the copy is read within a quarter lap of its own edge,
+       but bank 0 at 46 puts bank 3 on count bit 9 at 49.75, 12.25 unit delays before the count's edge.
+     - minor
+     - The text now gives the margin that limits the design, the one after each edge (LR4).
+     - doc/logic.md.
+   * - LR2
+     - The flag of the gap watch clears within three laps, 75 ns at a unit delay of 0.401 ns, not the
+       100 ns that the text gave.
+     - minor
+     - Text corrected. Both are under the 160 ns before an epoch returns.
+     - doc/logic.md; the gap cases of the logic bench.
+   * - LR3
+     - Bank 3 clocks 33 registers and banks 0 to 2 clock 34, so the ck[3] pin load is about 3% lower.
+     - minor
+     - Not changed. The converter benches load each ck net with its own routed capacitance from the flow.
+     - benches/routed_loads.cir in every converter deck; row sampling_spacing.
+   * - LR4
+     - The guard takes the raw count from bank 0's position 16, so every count bit must settle within 16
+       unit delays of t[0] rising (1.03 ns at 250 MHz, 0.52 ns at 500 MHz) through the lap clock tree, the
+       clock gates and clock-to-q. A transport delay of 0.55 ns on the lap word at a 0.032 ns unit delay
+       gave codes 248 low and then 248 high with valid high. STA does not time it, because the lap and ck
+       domains are asynchronous.
+     - major
+     - Not checked yet. The limit is stated in doc/logic.md, and the routed settling delay of the gated
+       bits at the fast corner is to be reported by the flow.
+     - Listed in signoff/pending (lap_settling).

@@ -15,13 +15,15 @@ movement plus the change in the three offsets.
 
 The lap counter counts in Gray code on the rising edge of t[0] (position 0), so exactly one bit moves per
 lap. Its binary parity is copied on the falling edge of t[0] (position 31). The eleven bits (count and
-copy) are sampled three to a bank (two in bank 3), which keeps the ck loads alike. Because a single bit
-moves at a time, the pieces always make up either the lap before an edge or the lap after it. The lap
-guard reads the count for bank 0 positions 16 to 46. For 47 to 61 it takes the settled count, which is
-the count less one when its parity differs from the copy, and for 0 to 15 the settled count plus one.
-Neither is read within a quarter lap of its own edge. The difference is taken at full width and saturates
-at 8191. valid is low for the first samples after start and whenever a bank moved more than 21 laps in
-one sample.
+copy) are sampled three to a bank (two in bank 3), so the ck loads differ by one register at most. Because
+a single bit moves at a time, the pieces always make up either the lap before an edge or the lap after it.
+The lap guard reads the count for bank 0 positions 16 to 46. For 47 to 61 it takes the settled count,
+which is the count less one when its parity differs from the copy, and for 0 to 15 the settled count plus
+one. The count must have settled 16 unit delays after its edge (bank 0 reads it from position 16) and the
+copy, which bank 3 holds, 19.75 unit delays after its edge, which at 250 MHz leaves about 1 ns through the
+lap clock tree, the clock gates and clock-to-q. STA does not time this path, because the lap and ck
+domains are asynchronous. The difference is taken at full width and saturates at 8191. valid is low for
+the first samples after start and whenever a bank moved more than 21 laps in one sample.
 
 Only the parity and bit 0 of the count are clocked every lap. Bits 2:1, 5:3 and 9:6 sit behind the kit's
 clock gates (sg13g2_lgcp_1, a behavioural latch and AND in simulation), which open only in the lap before
@@ -49,7 +51,7 @@ ticks (about 60 laps) have passed. The clk domain reads the flag of its own epoc
 the gap, and the code of the next edge is then 8191 with valid low. Because the flags are kept per epoch
 and an epoch returns only every fourth clk edge, a slow ring that has not yet cleared the flag after the
 gap cannot mark the samples that follow. The flag clears on the same edge at which the synced epoch moves,
-at most three laps (100 ns at a unit delay of 0.401 ns) after the clk edge, against 160 ns before the epoch
+at most three laps (75 ns at a unit delay of 0.401 ns) after the clk edge, against 160 ns before the epoch
 returns. A gap of 56 laps or more already spans more than 33 laps, which is full scale, so the flag never
 changes a code that the count would not already saturate.
 
