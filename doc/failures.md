@@ -420,3 +420,12 @@ null such a loop, and the 5 to 7 MHz input path barely excites it, so the copy's
 start-up ringing had died out, and a fit of it ran to its bounds (519 MHz, damping 0.02). The copy fails the
 step bench only because its ringing outlasts the 80 ns before the step. The post script therefore also fails
 any fitted loop faster than half the lap rate, so that a later step cannot pass such a copy.
+
+## CI time of the clean-clone check of 865973e
+The long start-up and restart decks moved into signoff/sequences.toml, which `make check` starts beside
+the main configuration at normal priority while the main one runs at nice 5. The mismatch deck lost its
+operating point and 40 ns of settling, the transfer runs are no longer niced, and the flow runs on 4
+threads. `make check` then took 57 min 11 s and `.ci/run` about 59 minutes. The sequence configuration
+finished after about 30 minutes, and the main one's spec took 3015 s and its faults 363 s. The runs add to
+about 23,000 CPU-seconds (about 1.1 s of CPU a nanosecond for each whole-converter deck), so 48 minutes
+is the floor on 8 cores, and a further bench at every corner would take the check past 60 minutes.
