@@ -45,8 +45,8 @@ bsink vring vss i = (temper < 0 ? {isink_slow} : (temper > 100 ? {isink_fast} : 
 
 * start and clk through real source impedances, clk with 100 ps edges
 * clk has the converter's waveform around the measured edge: high from 40 ns before it, low for the last 4 ns
-* before it rises again. vring has settled on the sink by 20 ns. The ck edges move by about 0.1 unit between
-* this and a clk held low for a long time.
+* before it rises again. The ck edges move by about 0.1 unit between this and a clk held low for a long time.
+* From these stated voltages vring is still about 2 mV under its settled level at the measured edge (tt).
 vstart start_source 0 pwl(0 0 2n 0 2.1n {vdd})
 rstart start_source start 1k
 vclk clk_source 0 pwl(0 0 {clk_ns*1e-9-40n} 0 {clk_ns*1e-9-39.9n} {vdd} {clk_ns*1e-9-4n} {vdd} {clk_ns*1e-9-3.9n} 0 {clk_ns*1e-9} 0 {clk_ns*1e-9+0.1n} {vdd})

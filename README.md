@@ -44,7 +44,7 @@ datasheet (doc/datasheet.md) holds those runs' whole table. Rows that are not me
 | Test mode prediction (transfer) | at most 1% | 0.17 | 0.30 | 0.02 | met, extracted |
 | SNDR, 20 mVpp 250 kHz tone, 1 MHz band (model) | at least 42 dB | 44.3 | 45.5 | 43.4 | met, model; stretch 48 missed |
 | Model against transistor sensitivity (transfer) | at most 3% | 0.15 | 0.16 | 0.12 | met |
-| Edge spacing, 20 mismatch samples, quarters at the banks' mean (mc) | at most 0.125 unit | 0.123 | | | met, extracted chain |
+| Edge spacing, 20 mismatch samples, quarters at the banks' mean (mc) | at most 0.125 unit | 0.123 | | | met, extracted chain, within the deck's settling error (pending mc_settling) |
 | Bank spacing in the whole converter, quarters at the banks' mean (transfer) | at most 0.125 unit | 0.080 | 0.076 | 0.118 | met, extracted |
 | Single samples after start, twelve (convert) | at most 1 code | 0.60 | 0.95 | | met, extracted |
 | Power-up with reset held (startup) | at most 2 codes | | 1.05 | 0.67 | met, extracted |

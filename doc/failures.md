@@ -345,9 +345,13 @@ The chain and the ring were not changed by this.
 The mismatch deck's operating point took about 45 s of its 150 s, failed for one sample at tt and failed
 at the slow corner even at nominal (`signoff sim signoff/grey_ring.toml mc --corner slow --samples 0`).
 The deck now starts from stated node voltages (uic) with the buffer's nodes at their typical operating
-point and the stopped ring's pattern, and its measured clk edge comes at 80 ns instead of 120 ns, since
-vring has settled on the bench sink by 20 ns. At nominal the offsets moved by at most 0.003 unit at tt and
-0.013 at fast against the operating-point deck, and slow now runs (0.050, 0.039, 0.068 unit).
+point and the stopped ring's pattern, and its measured clk edge comes at 80 ns instead of 120 ns. In the
+operating-point deck vring had settled by 20 ns. From the stated voltages it has not: at tt it sits 10 to
+14 mV low before the first clk edge at 40 ns and is still about 2 mV under its settled level at the measured
+edge (the same at slow and fast). At nominal the offsets moved by at most 0.003 unit at tt and 0.013 at fast
+against the operating-point deck, and slow now runs (0.050, 0.039, 0.068 unit). The 0.013 is more than
+edge_spacing's margin of 0.002 unit over the twenty samples, so that figure is within this deck's settling
+error of its limit. A first state closer to the running loop, or a later measured edge, is needed.
 
 ## Chain loads of a tap's make-up
 A probe deck (not kept) drove each kind of tap and chain load from an ideal 0.80 V ramp and took the charge

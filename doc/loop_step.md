@@ -86,3 +86,7 @@ rate, and fails a faster one rather than passing it.
 `make loop-step` takes about 27 minutes on two cores, the design and then the copy, each corner's step and
 loop runs side by side. It ends with the two tables above and exits non-zero if any corner of the design
 differs from the .ac by more than 5 degrees or reads under 50, or if the copy passes either bench.
+
+Neither this deck nor the loop bench puts the edge-shift chain and its ck shifters on vring, so the chain's
+device capacitance on vring and its charge at each clk edge are not in either loop figure. The whole-converter
+decks carry both.
