@@ -9,9 +9,9 @@ import pya
 # Device sizes, mirrored from spice/ring.spice and spice/edge_chain.spice (w in um, fingers)
 UNIT_P = (2.25, 1)
 UNIT_N = (1.5, 1)
-START_P_TAP = (2.25, 1)
+START_P_TAP = (2.65, 1)
 START_P_ENABLE = (0.15, 1)
-START_N_TAP = (1.7, 1)
+START_N_TAP = (1.9, 1)
 START_N_ENABLE = (3.0, 2)
 LOAD_N = {
     "e0": (76.8, 32),

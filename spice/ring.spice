@@ -3,11 +3,13 @@
 .subckt ring vring start tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 vss
 
 * start gate, tap0 = NAND(tap30, start)
-* The tap30 NMOS is a little wider than an inverter's to make up for the series start device,
-* so the gate's fall delay matches an inverter's. The start NMOS sees 1.2 V and is made wide to stay out of the way.
-xstart_p_tap tap0 tap30 vring vring sg13_lv_pmos w=2.25u l=0.13u ng=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u
+* Both tap30 devices are wider than an inverter's. The drawn tap0 carries the enable devices' drains and their
+* Metal2 spur, about 1 fF more than other taps, and the NMOS also sits on the series start device. With
+* 2.25 um and 1.7 um the two intervals after tap30 ran 6% long in the extracted ring. The start NMOS sees
+* 1.2 V and is made wide to stay out of the way.
+xstart_p_tap tap0 tap30 vring vring sg13_lv_pmos w=2.65u l=0.13u ng=1 ad=0.901p as=0.901p pd=5.98u ps=5.98u
 xstart_p_enable tap0 start vring vring sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xstart_n_tap tap0 tap30 stack vss sg13_lv_nmos w=1.7u l=0.13u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u
+xstart_n_tap tap0 tap30 stack vss sg13_lv_nmos w=1.9u l=0.13u ng=1 ad=0.646p as=0.646p pd=4.48u ps=4.48u
 xstart_n_enable stack start vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
 
 * inverters
