@@ -10,17 +10,17 @@ grey-ring edge-shift chain and unit delay under mismatch
 .csparam lap_from = {clk_ns * 1e-9 - 30e-9}
 
 * Transient from stated node voltages rather than an operating point, which one mismatch sample found by
-* no method: the buffer at its typical operating point, the cap_cmim plates at their nodes' levels, and the
-* stopped ring's pattern.
+* no method: the buffer and the pads at their mean levels with the ring running at tt, the cap_cmim plates
+* at their nodes' levels, and the stopped ring's pattern.
 .param tap_high = 0.8
-.ic v(vring)=0.8 v(vin)=0.8 v(xbuffer.xfilter.1)=0.8
-.ic v(xbuffer.gate)=0.77 v(xbuffer.mirror)=0.72 v(xbuffer.tail)=0.51 v(xbuffer.sense)=0.8 v(ibias)=0.47
+.ic v(vring)=0.8006 v(vin)=0.7998 v(xbuffer.xfilter.1)=0.7998 v(vsense)=0.7998 v(vforce)=0.8
+.ic v(xbuffer.gate)=0.7295 v(xbuffer.mirror)=0.7196 v(xbuffer.tail)=0.5029 v(xbuffer.sense)=0.8006 v(ibias)=0.4716
 .ic v(tap0)={tap_high} v(tap1)=0 v(tap2)={tap_high} v(tap3)=0 v(tap4)={tap_high} v(tap5)=0 v(tap6)={tap_high} v(tap7)=0 v(tap8)={tap_high} v(tap9)=0 v(tap10)={tap_high} v(tap11)=0 v(tap12)={tap_high} v(tap13)=0 v(tap14)={tap_high} v(tap15)=0 v(tap16)={tap_high} v(tap17)=0 v(tap18)={tap_high} v(tap19)=0 v(tap20)={tap_high} v(tap21)=0 v(tap22)={tap_high} v(tap23)=0 v(tap24)={tap_high} v(tap25)=0 v(tap26)={tap_high} v(tap27)=0 v(tap28)={tap_high} v(tap29)=0 v(tap30)={tap_high}
-.ic v(xbuffer.xdecap1.xmim.1)=0.8 v(xbuffer.xdecap2.xmim.1)=0.8 v(xbuffer.xdecap3.xmim.1)=0.8 v(xbuffer.xdecap4.xmim.1)=0.8 v(xbuffer.xdecap5.xmim.1)=0.8 v(xbuffer.xdecap6.xmim.1)=0.8 v(xbuffer.xdecap7.xmim.1)=0.8 v(xbuffer.xdecap8.xmim.1)=0.8
-.ic v(xbuffer.xdecap9.xmim.1)=0.8 v(xbuffer.xdecap10.xmim.1)=0.8 v(xbuffer.xdecap11.xmim.1)=0.8 v(xbuffer.xdecap12.xmim.1)=0.8 v(xbuffer.xdecap13.xmim.1)=0.8 v(xbuffer.xdecap14.xmim.1)=0.8 v(xbuffer.xdecap15.xmim.1)=0.8 v(xbuffer.xdecap16.xmim.1)=0.8
-.ic v(xbuffer.xdecap17.xmim.1)=0.8 v(xbuffer.xdecap18.xmim.1)=0.8 v(xbuffer.xdecap19.xmim.1)=0.8 v(xbuffer.xdecap20.xmim.1)=0.8 v(xbuffer.xdecap21.xmim.1)=0.8 v(xbuffer.xdecap22.xmim.1)=0.8 v(xbuffer.xdecap23.xmim.1)=0.8 v(xbuffer.xdecap24.xmim.1)=0.8
-.ic v(xbuffer.xdecap25.xmim.1)=0.8 v(xbuffer.xdecap26.xmim.1)=0.8 v(xbuffer.xdecap27.xmim.1)=0.8 v(xbuffer.xdecap28.xmim.1)=0.8 v(xbuffer.xdecap29.xmim.1)=0.8 v(xbuffer.xdecap30.xmim.1)=0.8 v(xbuffer.xdecap31.xmim.1)=0.8 v(xbuffer.xdecap32.xmim.1)=0.8
-.ic v(xbuffer.xdecap33.xmim.1)=0.8 v(xbuffer.xdecap34.xmim.1)=0.8 v(xbuffer.xdecap35.xmim.1)=0.8 v(xbuffer.xdecap36.xmim.1)=0.8 v(xbuffer.xdecap37.xmim.1)=0.8 v(xbuffer.xdecap38.xmim.1)=0.8 v(xbuffer.xdecap39.xmim.1)=0.8 v(xbuffer.xdecap40.xmim.1)=0.8
+.ic v(xbuffer.xdecap1.xmim.1)=0.8006 v(xbuffer.xdecap2.xmim.1)=0.8006 v(xbuffer.xdecap3.xmim.1)=0.8006 v(xbuffer.xdecap4.xmim.1)=0.8006 v(xbuffer.xdecap5.xmim.1)=0.8006 v(xbuffer.xdecap6.xmim.1)=0.8006 v(xbuffer.xdecap7.xmim.1)=0.8006 v(xbuffer.xdecap8.xmim.1)=0.8006
+.ic v(xbuffer.xdecap9.xmim.1)=0.8006 v(xbuffer.xdecap10.xmim.1)=0.8006 v(xbuffer.xdecap11.xmim.1)=0.8006 v(xbuffer.xdecap12.xmim.1)=0.8006 v(xbuffer.xdecap13.xmim.1)=0.8006 v(xbuffer.xdecap14.xmim.1)=0.8006 v(xbuffer.xdecap15.xmim.1)=0.8006 v(xbuffer.xdecap16.xmim.1)=0.8006
+.ic v(xbuffer.xdecap17.xmim.1)=0.8006 v(xbuffer.xdecap18.xmim.1)=0.8006 v(xbuffer.xdecap19.xmim.1)=0.8006 v(xbuffer.xdecap20.xmim.1)=0.8006 v(xbuffer.xdecap21.xmim.1)=0.8006 v(xbuffer.xdecap22.xmim.1)=0.8006 v(xbuffer.xdecap23.xmim.1)=0.8006 v(xbuffer.xdecap24.xmim.1)=0.8006
+.ic v(xbuffer.xdecap25.xmim.1)=0.8006 v(xbuffer.xdecap26.xmim.1)=0.8006 v(xbuffer.xdecap27.xmim.1)=0.8006 v(xbuffer.xdecap28.xmim.1)=0.8006 v(xbuffer.xdecap29.xmim.1)=0.8006 v(xbuffer.xdecap30.xmim.1)=0.8006 v(xbuffer.xdecap31.xmim.1)=0.8006 v(xbuffer.xdecap32.xmim.1)=0.8006
+.ic v(xbuffer.xdecap33.xmim.1)=0.8006 v(xbuffer.xdecap34.xmim.1)=0.8006 v(xbuffer.xdecap35.xmim.1)=0.8006 v(xbuffer.xdecap36.xmim.1)=0.8006 v(xbuffer.xdecap37.xmim.1)=0.8006 v(xbuffer.xdecap38.xmim.1)=0.8006 v(xbuffer.xdecap39.xmim.1)=0.8006 v(xbuffer.xdecap40.xmim.1)=0.8006
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -31,6 +31,11 @@ ibias vdd ibias 10u
 * input at 0.80 V behind 10 kOhm, test pin low
 vsense sense_source 0 0.80
 rsense sense_source vsense 10k
+
+* The first time step from stated voltages throws about 40 mV onto vin, and behind the pad's 10 kOhm the
+* 2 pF input filter takes some 20 ns a time constant to recover, so vring was still 2 mV low at the
+* measured edge. The bench holds the sense pin at its source until 30 ns, as the sink holds the ring current.
+bhold sense_source vsense i = v(sense_source, vsense) * 0.05 * (1 - tanh((time - 30n) / 2n))
 vforce force_source 0 0.80
 rforce force_source vforce 10k
 rtest test vss 1k
@@ -46,7 +51,6 @@ bsink vring vss i = (temper < 0 ? {isink_slow} : (temper > 100 ? {isink_fast} : 
 * start and clk through real source impedances, clk with 100 ps edges
 * clk has the converter's waveform around the measured edge: high from 40 ns before it, low for the last 4 ns
 * before it rises again. The ck edges move by about 0.1 unit between this and a clk held low for a long time.
-* From these stated voltages vring is still about 2 mV under its settled level at the measured edge (tt).
 vstart start_source 0 pwl(0 0 2n 0 2.1n {vdd})
 rstart start_source start 1k
 vclk clk_source 0 pwl(0 0 {clk_ns*1e-9-40n} 0 {clk_ns*1e-9-39.9n} {vdd} {clk_ns*1e-9-4n} {vdd} {clk_ns*1e-9-3.9n} 0 {clk_ns*1e-9} 0 {clk_ns*1e-9+0.1n} {vdd})

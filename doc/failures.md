@@ -351,7 +351,36 @@ operating-point deck vring had settled by 20 ns. From the stated voltages it has
 edge (the same at slow and fast). At nominal the offsets moved by at most 0.003 unit at tt and 0.013 at fast
 against the operating-point deck, and slow now runs (0.050, 0.039, 0.068 unit). The 0.013 is more than
 edge_spacing's margin of 0.002 unit over the twenty samples, so that figure is within this deck's settling
-error of its limit. A first state closer to the running loop, or a later measured edge, is needed.
+error of its limit.
+
+A 412 ns run of the nominal deck at tt with clk repeating every 40 ns (a copy of the run folder's deck,
+run by hand in ngspice) showed where the 2 mV came from. The first time step from stated voltages throws
+vin to 0.759 V, and the 2 pF input filter behind the pad's 10 kOhm recovers with a time constant of about
+20 ns, so vin was still 1.5 mV low at the measured edge and vring followed it. The stated buffer voltages
+were also those of the stopped ring (gate 0.77 V against a running mean of 0.73 V). The deck now states the
+buffer and pad nodes at their running means from that run, and a bench conductance holds the sense pin at
+its source until 30 ns, fading out over a few ns, as the sink holds the ring current until start. vring then
+sits 0.2 mV from its level 320 ns later at the same point of the clk period.
+
+Settled, the nominal offsets still moved by 0.06 unit when the measured edge came 2.5 ns later (a quarter
+lap), which the settling cannot explain. The ring's edge-to-edge intervals, taken from the same runs, were
+152 and 172 ps for every tap except the two after tap30 (162 and 181 ps) and the two after tap0 (159 and
+177 ps). The extracted tap0 carries the start gate's enable drains and their Metal2 spur, about 1 fF more
+than the other taps (4.08 fF of wire against 3.1 to 3.6 fF), and the schematic ring with its estimated wires
+showed no such step. The quarters fall on those long intervals for some ring phases and not for others. The
+start gate's tap30 PMOS went from 2.25 to 2.65 um and its NMOS from 1.7 to 1.9 um, and the intervals after
+tap30 and tap0 now lie within 4 ps of the rest (`signoff sim signoff/grey_ring.toml mc --corner tt
+--samples 0`, intervals read from the run folder's mc_ring.txt).
+
+Over the twenty samples at tt (`signoff sim signoff/grey_ring.toml mc --corner tt --samples 20`) the
+settled deck read 0.110 unit at worst with the old start gate and 0.179 with the new one, where sample 8
+misses and the other nineteen lie within 0.123. Resizing the start gate reorders the extracted devices,
+so the twenty draws are not the same draws as before (the unit mismatch reads 2.3% sigma over mean
+against 1.5%). In sample 8 the interval after tap12 runs 192 ps against 172 ps for its kind, the ck
+edges land on taps 11 to 15, and the banks read 0.21 to 0.28 unit from bank 0's quarters. The row is
+set by the ring's own unit mismatch where the edges land, and twenty samples leave no margin either way.
+Units of four times the area, in the ring and the chain's replicas alike, would halve that mismatch, at
+the cost of the ring's current and a redrawn core.
 
 ## Chain loads of a tap's make-up
 A probe deck (not kept) drove each kind of tap and chain load from an ideal 0.80 V ramp and took the charge
