@@ -63,7 +63,9 @@ not by the specification), and the copy without the decap fails both (doc/loop_s
 delays in the routed logic spread by 0.24 ps at fast (make flow), against 0.01 unit (0.6 ps). The vring
 decap is 200 pF, forty units of a 22 um cap_cmim over a 176 um / 2 um PMOS, about 23,000 um2 (0.023 mm2).
 The drawn ring is 47.9 um x 9.4 um and the drawn chain 233.7 um x 17.6 um. The crossings outside CI are in
-doc/corners.md.
+doc/corners.md. There the loop's crossover misses 10 MHz at 125 C and 1.08 V (5.74 MHz at ss, 8.38 MHz at
+ff, `signoff sim benches/crossings.toml loop --corner slow_hot`, and `fast_low_supply`), which stands in
+`signoff/pending` with the buffer change that meets it.
 
 ## Using it
 

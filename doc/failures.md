@@ -433,3 +433,25 @@ threads. `make check` then took 57 min 11 s and `.ci/run` about 59 minutes. The 
 finished after about 30 minutes, and the main one's spec took 3015 s and its faults 363 s. The runs add to
 about 23,000 CPU-seconds (about 1.1 s of CPU a nanosecond for each whole-converter deck), so 48 minutes
 is the floor on 8 cores, and a further bench at every corner would take the check past 60 minutes.
+
+## Loop crossover at 125 C and 1.08 V
+The loop bench at ss, 125 C, 1.08 V read a crossover of 5.74 MHz, and 8.38 MHz at ff, 125 C, 1.08 V. The
+cause is in doc/corners.md. Each change below was tried in a copy of the loop deck in which the running ring
+is replaced by the linear load (current and conductance) that the loop bench measured at the same corner.
+That copy reads the loop bench's own figures within 0.01 MHz and 0.1 degree at slow, slow_hot, fast_cold and
+fast_low_supply, and takes a second a run. None of these was kept.
+
+| Change | slow_hot | fast_low_supply | fast_cold | Outcome |
+|---|---|---|---|---|
+| Present buffer | 5.74 MHz, 80.5 deg | 8.38 MHz, 77.4 deg | 18.3 MHz, 60.1 deg, OTA pole 1.65 times the crossover | |
+| Tail at 60 uA | 5.09 MHz | | | worse, gds rises with gm and the mirror node falls |
+| Tail rising with temperature (40u/2u device over a 6.5 um rppd from the ibias gate, 39 to 52 uA from -40 to 125 C), pass device 120u | 6.36 MHz | 9.78 MHz | 19.0 MHz, 52.1 deg, pole 1.23 times | crossovers barely move, because the input device's gds sets the OTA gain |
+| rppd left out | 6.71 MHz | | | the devices' own output conductance sets the gain |
+| Input pair 48u/2u | 5.46 MHz | 8.47 MHz | 17.1 MHz, 53.4 deg | no headroom gained |
+| hv NMOS input pair, 48u/0.45u | 9.88 MHz | 14.0 MHz | 19.4 MHz, 49.1 deg, pole 1.11 times | flat OTA gain, but the OTA pole falls under the crossover |
+| hv NMOS pair with a PMOS or NMOS and PMOS load | | | | at ss, -40 C the tail node sits at 60 mV and the tail current falls by 18 uA |
+| Input pair 24u, pass device 160u | 7.64 MHz | 10.8 MHz | 18.6 MHz, 45.9 deg | misses the phase margin at fast_cold |
+
+The hv pair is the only change that put slow_hot near 10 MHz at 200 pF, and it cannot stand at ss and
+-40 C. The change that meets the crossover at every case trades the decap for the OTA's pole, and is
+described with its open checks in doc/corners.md.
