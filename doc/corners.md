@@ -128,3 +128,19 @@ earlier probe (doc/failures.md, "Chain charge against the old decap"), and the b
 to raise the buffer's noise (the 16u/1u pair took the model's noise estimate from 36 to 56 uV), so the model bench
 must run at fast. The OTA's gain at 1.08 V moves the supply bench's figure. The drain and
 source areas of the resized devices were scaled with their widths.
+
+## Edge spacing over the mismatch samples at slow and fast
+
+The mismatch bench with its twenty samples runs at tt in CI. It was run once at slow and at fast outside CI
+on commit 2c8fed8 (`signoff sim signoff/grey_ring.toml mc --corner slow --samples 20`, and the same at
+fast), with the tt figure from the same commit beside them.
+
+| Corner | Worst of twenty | Samples over 0.125 unit | Unit mismatch, sigma over mean |
+|---|---|---|---|
+| tt | 0.179 unit (sample 8) | 1 | 2.3% |
+| slow | 0.169 unit (sample 17) | 5 | 2.0% |
+| fast | 0.183 unit (sample 15) | 5 | 1.6% |
+
+At slow and fast the chain's nominal offset from the ring (doc/failures.md, "Chain against the ring over
+process") adds to the ring's own unit mismatch where the ck edges land, so a quarter of the samples miss.
+The row stands in `signoff/pending`.
