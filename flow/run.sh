@@ -27,6 +27,8 @@ for corner in slow fast; do
     esac
     GREY_RING_LIBERTY=$liberty GREY_RING_RESULTS=$results \
         openroad -no_init -no_splash -threads 4 -exit "$root/flow/report.tcl" > "$work/report_$corner.log" 2>&1
+    GREY_RING_LIBERTY=$liberty GREY_RING_RESULTS=$results \
+        openroad -no_init -no_splash -threads 4 -exit "$root/flow/lap_settling.tcl" > "$work/settling_$corner.log" 2>&1
 done
 echo "flow: ORFS and reports took $(( $(date +%s) - start )) s"
 

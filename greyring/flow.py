@@ -18,6 +18,17 @@ CK_NETS = [f"ck[{k}]" for k in range(4)]
 UNIT_DELAY_FAST_PS = 60.0
 CK_SPREAD_UNITS = 0.01
 
+# Lap word settling
+# The lap guard reads the count from bank 0's position 16 and the copy, which bank 3 holds, 19.75
+# unit delays after the copy's own edge. The fastest ring that the logic reads is the fast corner's
+# at 0.85 V (175.3 MHz, row ring_frequency), so 16 unit delays are 1.47 ns.
+FASTEST_LAP_MHZ = 175.3
+COUNT_SETTLING_UNITS = 16.0
+COPY_SETTLING_UNITS = 19.75
+COUNT_REGISTERS = (["laps.bit0"] + [f"laps.low_bits[{i}]" for i in range(2)]
+                   + [f"laps.middle_bits[{i}]" for i in range(3)] + [f"laps.high_bits[{i}]" for i in range(4)])
+COPY_REGISTER = "laps.copy"
+
 
 def read(path):
     path = Path(path)
@@ -92,6 +103,66 @@ def routing_violations(drc_text, log_text):
     return listed
 
 
+def settling_limits_ns():
+    unit_ns = 1e3 / (62 * FASTEST_LAP_MHZ)
+    return COUNT_SETTLING_UNITS * unit_ns, COPY_SETTLING_UNITS * unit_ns
+
+
+def lap_word_settling_ns(report_text):
+    """{register: (to its Q, to the bank D pin)} in ns after the t[0] edge that clocks it.
+
+    Each path of lap_settling.tcl starts at the t[0] pin on the launching edge (at 0 for the count, at
+    half the lap period for the copy), runs through the lap clock tree and gates to the register and
+    from its Q to the D pin of the bank register that samples it.
+    """
+    scale = time_unit_ns(report_text)
+    blocks = re.split(r"(?m)^lap_word_endpoint (\S+)\s*$", report_text)
+    settling = {}
+    for endpoint, body in zip(blocks[1::2], blocks[2::2]):
+        start = re.findall(r"(?m)^Startpoint: ([^\s$]+)", body)
+        edge = re.findall(r"(?m)^\s*(\S+)\s+(\S+) [v^] t\[0\] \(in\)\s*$", body)
+        arrival = re.findall(r"(?m)^\s*(\S+)\s+data arrival time\s*$", body)
+        if len(start) != 1 or len(edge) != 1 or len(arrival) != 1:
+            raise BadDump(f"{endpoint}: the path has no single start, t[0] edge and arrival")
+        register = start[0]
+        output = re.findall(rf"(?m)^\s*\S+\s+(\S+) [v^] {re.escape(register)}\S*/Q \(", body)
+        if len(output) != 1:
+            raise BadDump(f"{endpoint}: the path does not pass the Q pin of {register} once")
+        if register not in COUNT_REGISTERS + [COPY_REGISTER]:
+            raise BadDump(f"{endpoint}: {register} is not a lap count or copy register")
+        if register in settling:
+            raise BadDump(f"{register} reaches more than one bank register")
+        launch = number(edge[0][1], f"{endpoint} t[0] edge")
+        settling[register] = ((number(output[0], f"{endpoint} Q") - launch) * scale,
+                              (number(arrival[0], f"{endpoint} arrival") - launch) * scale)
+        if not 0 < settling[register][0] < settling[register][1]:
+            raise BadDump(f"{endpoint}: Q at {settling[register][0]} ns and D at {settling[register][1]} ns")
+    missing = [name for name in COUNT_REGISTERS + [COPY_REGISTER] if name not in settling]
+    if missing:
+        raise BadDump(f"no settling path from {', '.join(missing)}")
+    return settling
+
+
+def lap_settling(reports):
+    """Worst count and copy settling over the corners' reports ({corner: text}), and the margin left."""
+    count_limit, copy_limit = settling_limits_ns()
+    figures = {}
+    for corner, text in reports.items():
+        settling = lap_word_settling_ns(text)
+        figures[f"lap_count_settling_{corner}_ns"] = max(settling[name][1] for name in COUNT_REGISTERS)
+        figures[f"lap_copy_settling_{corner}_ns"] = settling[COPY_REGISTER][1]
+    count = max(figures[f"lap_count_settling_{corner}_ns"] for corner in reports)
+    copy = max(figures[f"lap_copy_settling_{corner}_ns"] for corner in reports)
+    return {
+        "lap_settling_slack_ns": min(count_limit - count, copy_limit - copy),
+        "lap_count_settling_ns": count,
+        "lap_count_limit_ns": count_limit,
+        "lap_copy_settling_ns": copy,
+        "lap_copy_limit_ns": copy_limit,
+        **figures,
+    }
+
+
 def net_capacitances(report_text):
     """{net: (total, pin, wire)} in farads for every t and ck net, from power.tcl."""
     found = {}
@@ -145,6 +216,8 @@ def figures(work):
     delays = ck_delays_ps(read(work / "report_fast.log"))
     spread = max(delays.values()) - min(delays.values())
 
+    settling = lap_settling({corner: read(work / f"settling_{corner}.log") for corner in CORNERS})
+
     power_text = routed_power(work)
     capacitances = net_capacitances(power_text)
 
@@ -160,6 +233,7 @@ def figures(work):
         figures[f"ck{k}_delay_ps"] = delays[f"ck{k}"]
     figures["ck_spread_ps"] = spread
     figures["ck_spread_limit_ps"] = CK_SPREAD_UNITS * UNIT_DELAY_FAST_PS
+    figures.update(settling)
     figures["logic_mw"] = power.total_power_w(power_text) * 1e3
     for name in T_NETS + CK_NETS:
         figures[f"{name.replace('[', '').replace(']', '')}_ff"] = capacitances[name][0] * 1e15

@@ -81,3 +81,50 @@ def test_loads_deck_in_femtofarads():
     assert "ct5 t5 0 25.00f" in lines
     assert "cck0 ck0 0 160.00f" in lines
     assert len([line for line in lines if not line.startswith("*")]) == 35
+
+
+def test_lap_settling_counts_from_each_registers_own_edge():
+    settling = flow.lap_word_settling_ns(case("flow_settling_slow.log"))
+    assert settling["laps.bit0"] == pytest.approx((1.0277, 1.2229))
+    assert settling["laps.high_bits[3]"] == pytest.approx((1.1632, 1.1635))
+    # the copy is launched by the falling edge at 1 ns
+    assert settling["laps.copy"] == pytest.approx((0.9795, 0.9802))
+    text = case("flow_settling_slow.log").replace(" time 1ns", " time 1ps")
+    assert flow.lap_word_settling_ns(text)["laps.bit0"][1] == pytest.approx(1.2229e-3)
+
+
+def test_lap_settling_limits_are_16_and_19_75_unit_delays():
+    count, copy = flow.settling_limits_ns()
+    assert count == pytest.approx(16 / (62 * 0.1753))
+    assert copy == pytest.approx(19.75 / (62 * 0.1753))
+
+
+def test_lap_settling_takes_the_worst_corner_in_either_order():
+    slow, fast = case("flow_settling_slow.log"), case("flow_settling_fast.log")
+    count_limit, copy_limit = flow.settling_limits_ns()
+    for reports in ({"slow": slow, "fast": fast}, {"fast": fast, "slow": slow}):
+        figures = flow.lap_settling(reports)
+        assert figures["lap_count_settling_ns"] == pytest.approx(1.2229)
+        assert figures["lap_count_settling_fast_ns"] == pytest.approx(0.5157)
+        assert figures["lap_copy_settling_ns"] == pytest.approx(0.9802)
+        assert figures["lap_settling_slack_ns"] == pytest.approx(count_limit - 1.2229)
+    late_copy = slow.replace("1.9802   data arrival", "2.9000   data arrival")
+    figures = flow.lap_settling({"fast": fast, "slow": late_copy})
+    assert figures["lap_settling_slack_ns"] == pytest.approx(copy_limit - 1.9)
+    assert figures["lap_settling_slack_ns"] < 0
+
+
+def test_a_missing_twice_read_or_garbled_settling_path_fails():
+    text = case("flow_settling_slow.log")
+    first = text.index("lap_word_endpoint bank[0].lap_slice[1]")
+    second = text.index("lap_word_endpoint bank[0].lap_slice[2]")
+    with pytest.raises(BadDump):
+        flow.lap_word_settling_ns(text[:first] + text[second:])
+    with pytest.raises(BadDump):
+        flow.lap_word_settling_ns(text.replace("laps.low_bits[0]", "laps.low_bits[1]"))
+    with pytest.raises(BadDump):
+        flow.lap_word_settling_ns(text.replace("1.2229   data arrival", "1.2x29   data arrival"))
+    with pytest.raises(BadDump):
+        flow.lap_word_settling_ns(text.replace("t[0] (in)", "t[1] (in)", 1))
+    with pytest.raises(BadDump):
+        flow.lap_word_settling_ns("")
