@@ -329,7 +329,8 @@ toggles mixed with gaps). It found no fault in the function.
    * - LR3
      - Bank 3 clocks 33 registers and banks 0 to 2 clock 34, so the ck[3] pin load is about 3% lower.
      - minor
-     - Not changed. The converter benches load each ck net with its own routed capacitance from the flow.
+     - Not changed at first. The converter benches load each ck net with its own routed capacitance from
+       the flow. The sampling window's window_shut now sits in column 3, so every column clocks 34.
      - benches/routed_loads.cir in every converter deck; row sampling_spacing.
    * - LR4
      - The guard takes the raw count from bank 0's position 16, so every count bit must settle within 16
@@ -338,6 +339,9 @@ toggles mixed with gaps). It found no fault in the function.
        gave codes 248 low and then 248 high with valid high. STA does not time it, because the lap and ck
        domains are asynchronous.
      - major
-     - Not checked yet. The limit is stated in doc/logic.md, and the routed settling delay of the gated
-       bits at the fast corner is to be reported by the flow.
-     - Listed in signoff/pending (lap_settling).
+     - The flow now times it on the routed logic (flow/lap_settling.tcl) from the t[0] pin to each bank
+       register that samples a count bit or the copy, at the slow and fast Liberty with the 5% derate,
+       against 16 and 19.75 unit delays at the fastest ring of the converter (175.3 MHz, fast corner,
+       0.85 V). The worst count bit arrives after 1.23 ns (slow Liberty) against 1.47 ns. The bench's
+       unit delays above that ring's (down to 0.032 ns) are read correctly only with an ideal lap word.
+     - Row lap_settling, from ``make flow`` (doc/flow.md, "Lap word settling").

@@ -433,3 +433,13 @@ threads. `make check` then took 57 min 11 s and `.ci/run` about 59 minutes. The 
 finished after about 30 minutes, and the main one's spec took 3015 s and its faults 363 s. The runs add to
 about 23,000 CPU-seconds (about 1.1 s of CPU a nanosecond for each whole-converter deck), so 48 minutes
 is the floor on 8 cores, and a further bench at every corner would take the check past 60 minutes.
+
+## Sampling window and the ck[0] load
+The first floorplan with the tap window gates placed column 0 two sites east of the gates. ck[0] then
+routed to 121.6 fF against 116.1 to 118.8 fF on the other ck nets, where it had been 117.4 fF, and
+`signoff sim signoff/grey_ring.toml convert --corner tt` read startup_count 1.42 codes against 1 (one
+sample read a quarter too low and the next one too high). The same command on copies of the project
+separated the two load changes: the new t loads (6.8 fF) with the old ck loads read 0.60 codes, and the old t loads
+with the new ck loads read 1.58 codes, with converts_typ at 0.23 codes. The heavier ck[0] delays bank
+0's sampling against the others, so the banks' quarters move apart. Column 0 now keeps the columns' own
+spacing from the gates, the ck nets route to 116.4 to 117.6 fF, and the same command reads 0.56 codes.
