@@ -38,8 +38,9 @@ one. The count must have settled 16 unit delays after its edge (bank 0 reads it 
 copy, which bank 3 holds, 19.75 unit delays after its edge. At the fastest ring that the converter makes
 (175.3 MHz at the fast corner and 0.85 V) that leaves 1.47 ns and 1.82 ns through the lap clock tree, the
 clock gates and clock-to-q. STA does not time this path, because the lap and ck domains are
-asynchronous, so the flow reports it on its own (doc/flow.md, row lap_settling). The difference is taken at full width and saturates at 8191. valid is low for
-the first samples after start and whenever a bank moved more than 21 laps in one sample.
+asynchronous, so the flow reports it on its own (doc/flow.md, row lap_settling). The difference is taken
+at full width and saturates at 8191. valid is low for the first samples after start and whenever a bank
+moved more than 21 laps in one sample.
 
 Only the parity and bit 0 of the count are clocked every lap. Bits 2:1, 5:3 and 9:6 sit behind the kit's
 clock gates (sg13g2_lgcp_1, a behavioural latch and AND in simulation), which open only in the lap before
@@ -124,10 +125,9 @@ edge and at every output change.
 | logic.reset_unknowns | 0 | at most 0 |
 | logic.cpu_s | 88 | |
 
-The run before the sampling window gave the same counts in 71 s of CPU. The sample
-across a removed clk pulse is tabulated below from an earlier run. The present model ring gives other
-counts at these unit delays (1010 over 4 laps at 0.401 ns, for example), and the table has not been
-redone:
+The run before the sampling window gave the same counts in 71 s of CPU. The sample across a removed clk
+pulse is tabulated below from an earlier run. The present model ring gives other counts at these unit
+delays (1010 over 4 laps at 0.401 ns, for example), and the table has not been redone:
 
 | Unit delay (ns) | Ring (MHz) | Count over 80 ns | Laps | code | valid |
 |---|---|---|---|---|---|
@@ -144,8 +144,8 @@ Every gap of 120 ns and longer that spans more than 21 laps read valid low, and 
 
 The planted fault tests/faults/lap_guard_window.patch starts the settled-count window at 48, so that a
 sample read at bank 0 position 47 takes the settled count plus one. `python3 -m greyring.logic` on a copy
-of the project with the patch applied gave 12 failures in 6 of the 57 cases, with and without the sampling window (steady and pulse_removed at
-0.317 and 0.157 ns, steady at 0.063 ns, and test_mid). Before the lap count was shared, each bank had its
+of the project with the patch applied gave 12 failures in 6 of the 57 cases, with and without the
+sampling window (steady and pulse_removed at 0.317 and 0.157 ns, steady at 0.063 ns, and test_mid). Before the lap count was shared, each bank had its
 own guard and `signoff run signoff/grey_ring.toml --only faults` found 168 failures in 41 cases.
 
 ## Removed clk pulse, for the datasheet
