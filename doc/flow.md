@@ -181,8 +181,10 @@ CPU) on the third attempt gave analog_mw = 0.445 (vring 275 uW, taps 125 uW, ck 
 
 `signoff sim signoff/grey_ring.toml convert --corner tt --out build/sim_convert` on the same RTL and
 routed loads met converts_typ (0.001 codes), startup_count (0.56 codes) and startup_samples (12), with a
-mean code of 977.5 and a bank spacing (spacing_units) of 0.039 unit. The converter benches at slow and
-fast have not been run on these loads yet (signoff/pending, sampling_window).
+mean code of 977.5 and a bank spacing (spacing_units) of 0.039 unit. At slow (`signoff sim
+signoff/grey_ring.toml convert --corner slow --out build/x_convert_slow`) it read 0.18 codes, 0.83 codes
+(0.95 before) and 12 samples. The other converter benches have not been run on these loads yet
+(signoff/pending, sampling_window).
 
 Instance by instance (OpenSTA `report_power -instances` on the same netlists and activity):
 
