@@ -484,3 +484,13 @@ fast_low_supply, and takes a second a run. None of these was kept.
 The hv pair is the only change that put slow_hot near 10 MHz at 200 pF, and it cannot stand at ss and
 -40 C. The change that meets the crossover at every case trades the decap for the OTA's pole, and is
 described with its open checks in doc/corners.md.
+
+## Sampling window and the ck[0] load
+The first floorplan with the tap window gates placed column 0 two sites east of the gates. ck[0] then
+routed to 121.6 fF against 116.1 to 118.8 fF on the other ck nets, where it had been 117.4 fF, and
+`signoff sim signoff/grey_ring.toml convert --corner tt` read startup_count 1.42 codes against 1 (one
+sample read a quarter too low and the next one too high). The same command on copies of the project
+separated the two load changes: the new t loads (6.8 fF) with the old ck loads read 0.60 codes, and the old t loads
+with the new ck loads read 1.58 codes, with converts_typ at 0.23 codes. The heavier ck[0] delays bank
+0's sampling against the others, so the banks' quarters move apart. Column 0 now keeps the columns' own
+spacing from the gates, the ck nets route to 116.4 to 117.6 fF, and the same command reads 0.56 codes.
