@@ -35,8 +35,6 @@ Only clk and `lap_clk` get clock trees. The tree builder is limited to buf_2 and
 8, because the kit's Liberty allows a fanout of 8. The routing tracks follow the cells' grid (0.48 um in
 x and 0.42 um in y on Metal1 to Metal5), with a global-routing layer adjustment of 0.3.
 
-![Placement of the routed logic, banks at the lower left](logic_placement.png)
-
 ## Constraints
 
 `flow/constraint.sdc` holds the clocks and exceptions, with a derate of 0.95 early and 1.05 late.
