@@ -345,3 +345,46 @@ toggles mixed with gaps). It found no fault in the function.
        0.85 V). The worst count bit arrives after 1.23 ns (slow Liberty) against 1.47 ns. The bench's
        unit delays above that ring's (down to 0.032 ns) are read correctly only with an ideal lap word.
      - Row lap_settling, from ``make flow`` (doc/flow.md, "Lap word settling").
+
+The sampling window (each tap through an and2 at its pin, open from the clk fall to the ck[3] rise) was
+reviewed the same way. The reviewer had the specification, doc/logic.md, the RTL and the flow's
+constraints, ran the logic bench, and ran its own Icarus bench that compares the design with a copy whose
+window is held open, over ck edges from 0.7 to 2.5 ns after the clk rise at unit delays of 0.03 to 0.4 ns,
+clk low for 4 ns, resets at eight points of the period, gaps, stopped clocks, a missing ck[3] and test-mode
+switches (1109 bank samples, codes identical). It also ran the stock flow on one core. It found no fault in
+any case that the converter makes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - WR1
+     - A stray ck[3] rise while clk is low, before that period's ck[0], closes the window, so all four
+       banks latch zeros and the next two codes are 9 codes off with valid high. Before the window only
+       bank 3 sampled early and its real edge put it right.
+     - minor
+     - Not changed. The chain makes no such edge. Driving valid low whenever a bank word is all zeros,
+       which no running ring gives, would catch any sample of a closed window.
+     - The reviewer's Icarus case only; not in the logic bench.
+   * - WR2
+     - flow/constraint.sdc and the comments place the ck edges at least 1 ns after the clk rise, while the
+       chain makes them from about 0.7 ns, so the window_open to bank D paths get 0.3 ns too much time.
+     - minor
+     - Not changed. Those paths have 2.37 ns of slack at slow in ``make flow``. The ck clocks should get
+       their real spread as source latency.
+     - ``make flow`` setup slack.
+   * - WR3
+     - The and2 adds a rise against fall skew to the taps (A to X at 6 fF: 58 against 67 ps at fast, 82
+       against 94 ps at typical, 118 against 139 ps at slow, from the kit's Liberty). Neighbouring taps
+       switch in opposite directions, so rising taps are sampled later than falling ones, by about 0.1 unit
+       at the fast corner.
+     - major
+     - Open. The converter decks run the logic as zero-delay RTL through d_cosim and the model leaves the
+       skew out, so no run shows it. The bank flip-flops' own setup difference between rising and falling
+       data was not simulated before the window either.
+     - Listed in signoff/pending (sampling_window).
