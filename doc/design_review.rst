@@ -329,8 +329,7 @@ toggles mixed with gaps). It found no fault in the function.
    * - LR3
      - Bank 3 clocks 33 registers and banks 0 to 2 clock 34, so the ck[3] pin load is about 3% lower.
      - minor
-     - Not changed at first. The converter benches load each ck net with its own routed capacitance from
-       the flow. The sampling window's window_shut now sits in column 3, so every column clocks 34.
+     - Not changed. The converter benches load each ck net with its own routed capacitance from the flow.
      - benches/routed_loads.cir in every converter deck; row sampling_spacing.
    * - LR4
      - The guard takes the raw count from bank 0's position 16, so every count bit must settle within 16
@@ -342,12 +341,14 @@ toggles mixed with gaps). It found no fault in the function.
      - The flow now times it on the routed logic (flow/lap_settling.tcl) from the t[0] pin to each bank
        register that samples a count bit or the copy, at the slow and fast Liberty with the 5% derate,
        against 16 and 19.75 unit delays at the fastest ring of the converter (175.3 MHz, fast corner,
-       0.85 V). The worst count bit arrives after 1.23 ns (slow Liberty) against 1.47 ns. The bench's
+       0.85 V). The worst count bit arrives after 1.29 ns (slow Liberty) against 1.47 ns. The bench's
        unit delays above that ring's (down to 0.032 ns) are read correctly only with an ideal lap word.
      - Row lap_settling, from ``make flow`` (doc/flow.md, "Lap word settling").
 
-The sampling window (each tap through an and2 at its pin, open from the clk fall to the ck[3] rise) was
-reviewed the same way. The reviewer had the specification, doc/logic.md, the RTL and the flow's
+The sampling window (each tap through an and2 at its pin, open from the clk fall to the ck[3] rise), the
+third attempt at the power row, was reviewed the same way. It was taken out again after the clean-clone
+check of 7100d63, where the power-up row failed at fast with 2.35 codes (doc/flow.md), so the entries
+below describe a design that is not in the RTL. The reviewer had the specification, doc/logic.md, the RTL and the flow's
 constraints, ran the logic bench, and ran its own Icarus bench that compares the design with a copy whose
 window is held open, over ck edges from 0.7 to 2.5 ns after the clk rise at unit delays of 0.03 to 0.4 ns,
 clk low for 4 ns, resets at eight points of the period, gaps, stopped clocks, a missing ck[3] and test-mode
@@ -387,4 +388,4 @@ any case that the converter makes.
      - Open. The converter decks run the logic as zero-delay RTL through d_cosim and the model leaves the
        skew out, so no run shows it. The bank flip-flops' own setup difference between rising and falling
        data was not simulated before the window either.
-     - Listed in signoff/pending (sampling_window).
+     - None. The window is not in the RTL.

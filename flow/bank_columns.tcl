@@ -22,36 +22,24 @@ proc is_inverter { inst } {
     return [string match "sg13g2_inv_*" [[$inst getMaster] getName]]
 }
 
-# Tap that a bank register samples through its window gate, or -1
+# Tap that a bank register samples, or -1. A register that resets to 1 takes its tap through an
+# inverter, because the kit has no flip-flop with a set only.
 proc tap_of { inst } {
     set data [[$inst findITerm D] getNet]
     if { $data == "NULL" } {
         return -1
     }
-    set driver [$data getFirstOutput]
-    if { $driver == "NULL" } {
-        return -1
-    }
-    set gate [$driver getInst]
-    if { [[$gate getMaster] getName] != "sg13g2_and2_1" } {
-        return -1
-    }
-    set input [[$gate findITerm A] getNet]
-    if { $input != "NULL" && [regexp {^t\[(\d+)\]$} [$input getName] -> bit] } {
+    if { [regexp {^t\[(\d+)\]$} [$data getName] -> bit] } {
         return $bit
     }
-    return -1
-}
-
-# Window gate on a tap
-proc gate_of { bit } {
-    foreach iterm [[port_net "t\[$bit\]"] getITerms] {
-        set inst [$iterm getInst]
-        if { [[$inst getMaster] getName] == "sg13g2_and2_1" && [[$iterm getMTerm] getName] == "A" } {
-            return $inst
+    set driver [$data getFirstOutput]
+    if { $driver != "NULL" && [is_inverter [$driver getInst]] } {
+        set input [[[$driver getInst] findITerm A] getNet]
+        if { $input != "NULL" && [regexp {^t\[(\d+)\]$} [$input getName] -> bit] } {
+            return $bit
         }
     }
-    utl::error FLW 3 "t\[$bit\] has no window gate"
+    return -1
 }
 
 # Lap clock buffer
@@ -109,12 +97,8 @@ for { set i 1 } { $i < 31 } { incr i } {
 }
 
 # Nets outside repair and clock-tree synthesis
-set gates {}
 for { set i 0 } { $i < 31 } { incr i } {
-    set gate [gate_of $i]
-    lappend gates $gate
     [port_net "t\[$i\]"] setDoNotTouch 1
-    [[$gate findITerm X] getNet] setDoNotTouch 1
 }
 for { set k 0 } { $k < 4 } { incr k } {
     [port_net "ck\[$k\]"] setDoNotTouch 1
@@ -136,15 +120,11 @@ proc place_locked { inst row x } {
 }
 
 # Bank columns
-# Row i of column k holds bank k's register of t[i], and the bank's share of the lap word sits above
-# them in the same column (with window_shut in column 3), so that the four ck nets are alike.
+# Row i of column k holds bank k's register of t[i], and the ten count and ten copy registers of
+# that bank sit above them in the same column, so that the four ck nets are alike.
 set flop_width [[$db findMaster sg13g2_dfrbpq_1] getWidth]
 set column_pitch [expr { $flop_width + 14 * $site_width }]
-set buffer_x [expr { $core_x + 2 * $site_width }]
-set gate_x [expr { $buffer_x + [$buffer_master getWidth] + $site_width }]
-# Column 0 keeps the columns' own spacing from the gates. Two sites away, the window net along the gates
-# added about 4 fF to ck[0], which moved bank 0's sampling against the other banks.
-set first_column [expr { $gate_x + [[$db findMaster sg13g2_and2_1] getWidth] + 14 * $site_width }]
+set first_column [expr { $core_x + 8 * $site_width }]
 set clock_offset [expr { round(6.72 * $dbu) }]
 
 for { set k 0 } { $k < 4 } { incr k } {
@@ -177,7 +157,8 @@ for { set k 0 } { $k < 4 } { incr k } {
         -force_to_die_boundary
 }
 
-# Buffers, window gates and t pins
+# Buffers and t pins
+set buffer_x [expr { $core_x + 2 * $site_width }]
 for { set i 0 } { $i < 31 } { incr i } {
     set row [lindex $rows $i]
     if { $i == 0 } {
@@ -187,9 +168,6 @@ for { set i 0 } { $i < 31 } { incr i } {
     }
     place_locked $buffer $row $buffer_x
     $buffer setDoNotTouch 1
-    set gate [lindex $gates $i]
-    place_locked $gate $row $gate_x
-    $gate setDoNotTouch 1
     set pin_y [expr { ([[$row getBBox] yMin] + [[$row getBBox] yMax]) / 2.0 / $dbu }]
     place_pin -pin_name "t\[$i\]" -layer Metal3 -location [list 0 $pin_y] -pin_size {0.6 0.2} \
         -force_to_die_boundary

@@ -28,10 +28,9 @@ set_timing_derate -late 1.05
 # phase, and the lap guard picks the count or the half-lap copy that was settled at the sample.
 set_clock_groups -asynchronous -group lap -group {clk ck0 ck1 ck2 ck3}
 
-# The clk rise reaches the ck domains only through the reset's release. The ring is stopped then, so
-# every bank register already holds its reset value at the ck edge, and a late window_shut only keeps
-# the window open for one more sample. The clk fall opens the sampling window and stays timed.
-set_false_path -rise_from [get_clocks clk] -to [get_clocks {ck0 ck1 ck2 ck3}]
+# The only clk to ck paths are the reset's release. The ring is stopped then, so every bank
+# register already holds its reset value at the ck edge, whether the release meets recovery or not.
+set_false_path -from [get_clocks clk] -to [get_clocks {ck0 ck1 ck2 ck3}]
 
 # The taps are asynchronous to every ck by design: each bank samples the running ring.
 set_false_path -from [get_ports {t[*]}]

@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-RTL = ["rtl/clock_gate.sv", "rtl/tap_gate.sv", "rtl/ring_encoder.sv", "rtl/lap_counter.sv", "rtl/grey_ring_logic.sv"]
+RTL = ["rtl/clock_gate.sv", "rtl/ring_encoder.sv", "rtl/lap_counter.sv", "rtl/grey_ring_logic.sv"]
 MODEL = ["ring_model.sv", "edge_chain_model.sv"]
 
 # top module, source, figures that its log must hold

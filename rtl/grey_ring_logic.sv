@@ -160,41 +160,6 @@ module grey_ring_logic (
             idle_gap <= idle_flag[clk_epoch];
     end
 
-    // Sampling window
-    // The taps reach the banks through AND gates that pass them only from the clk fall to the ck[3]
-    // rise, so the bank registers see a few tap edges per sample rather than every one. window_open
-    // moves on the clk fall and window_shut on the ck[3] rise, and the window is open while they agree.
-    // The ck edges come at least 1 ns after the clk rise, so all four fall inside it, and bank 3 takes
-    // its word before window_shut moves (a hold path that STA times).
-    logic        window_open;
-    logic        window_shut;
-    logic        window;
-    logic [30:0] gated_t;
-
-    always_ff @(negedge clk or negedge reset_n) begin
-        if (!reset_n)
-            window_open <= 1'b0;
-        else
-            window_open <= window_shut;
-    end
-
-    always_ff @(posedge ck[3] or negedge reset_n) begin
-        if (!reset_n)
-            window_shut <= 1'b0;
-        else
-            window_shut <= ~window_open;
-    end
-
-    assign window = window_open == window_shut;
-
-    for (genvar i = 0; i < 31; i++) begin : tap
-        tap_gate gate (
-            .tap    (t[i]),
-            .window (window),
-            .gated  (gated_t[i])
-        );
-    end
-
     // Banks
     // Each bank latches the taps and three bits of the lap word {copy, count}, bank 3 the last two. The
     // count is Gray and the copy a single bit, and the four ck edges fall within four unit delays, so the
@@ -220,7 +185,7 @@ module grey_ring_logic (
                 word      <= '0;
                 lap_slice <= '0;
             end else begin
-                word      <= gated_t;
+                word      <= t;
                 lap_slice <= lap_word[LOW +: WIDTH];
             end
         end

@@ -494,3 +494,13 @@ separated the two load changes: the new t loads (6.8 fF) with the old ck loads r
 with the new ck loads read 1.58 codes, with converts_typ at 0.23 codes. The heavier ck[0] delays bank
 0's sampling against the others, so the banks' quarters move apart. Column 0 now keeps the columns' own
 spacing from the gates, the ck nets route to 116.4 to 117.6 fF, and the same command reads 0.56 codes.
+
+## Sampling window at power-up
+The third attempt at the power row put an and2 on every tap at its pin, open from the clk fall to the ck[3]
+rise. The logic bench, the reviewer's Icarus cases and the convert bench at tt and slow passed with it, but
+in the clean-clone check of 7100d63 the power-up deck of signoff/sequences.toml read 2.35 codes at fast
+against 2 (0.67 before, 1.13 at slow). A stray ck[3] edge while vring comes up closes the window and loads
+zeros into every bank (review WR1), which fits, but the run was not traced. The window was taken out and the
+routed loads went back to those of the second attempt. Driving valid low whenever a bank word is all zeros
+would be the first change to try before the window comes back.
+

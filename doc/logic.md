@@ -6,21 +6,6 @@ reading is 62 laps plus position, and the code is the sum over the four banks of
 moved since the previous clk edge, in quarter unit delays. At 25 MS/s the code is 248 times the ring
 frequency times 40 ns, so a ring at 100 MHz reads about 992.
 
-The taps reach the banks through a sampling window. Each tap passes an AND gate (the kit's
-sg13g2_and2_1, placed at the tap's pin) that is open from the clk fall to the ck[3] rise, that is for the
-4 ns of clk low plus the chain's delay to ck[3], so a bank register sees a few tap edges per sample
-instead of two every lap. Two registers make the window: window_open moves on the clk fall and
-window_shut on the ck[3] rise, and the window is open while they agree. Because the ck edges come at
-least 1 ns after the clk rise, all four fall inside the window, and each bank still samples at its own ck
-edge. Bank 3 takes its word before window_shut's clock-to-q and the gate close the window, which is a
-hold path that STA times at ck[3]. The window is open during reset, and a reset release that misses
-window_shut's recovery only keeps it open for one more sample.
-
-| Register | Clock | Next value | Window |
-|---|---|---|---|
-| window_open | clk falling | window_shut | opens when it moves |
-| window_shut | ck[3] rising | not window_open | closes when it moves |
-
 The four ck edges fall within four unit delays of each other (1.25 units apart, modulo one unit), so the
 banks can never be half a lap apart. We therefore read the lap count once and place banks 1 to 3 against
 bank 0 by position alone. A bank's offset is its position minus bank 0's, taken between -31 and 30, and
@@ -35,12 +20,10 @@ a single bit moves at a time, the pieces always make up either the lap before an
 The lap guard reads the count for bank 0 positions 16 to 46. For 47 to 61 it takes the settled count,
 which is the count less one when its parity differs from the copy, and for 0 to 15 the settled count plus
 one. The count must have settled 16 unit delays after its edge (bank 0 reads it from position 16) and the
-copy, which bank 3 holds, 19.75 unit delays after its edge. At the fastest ring that the converter makes
-(175.3 MHz at the fast corner and 0.85 V) that leaves 1.47 ns and 1.82 ns through the lap clock tree, the
-clock gates and clock-to-q. STA does not time this path, because the lap and ck domains are
-asynchronous, so the flow reports it on its own (doc/flow.md, row lap_settling). The difference is taken
-at full width and saturates at 8191. valid is low for the first samples after start and whenever a bank
-moved more than 21 laps in one sample.
+copy, which bank 3 holds, 19.75 unit delays after its edge, which at 250 MHz leaves about 1 ns through the
+lap clock tree, the clock gates and clock-to-q. STA does not time this path, because the lap and ck
+domains are asynchronous, so the flow times it in a session of its own (doc/flow.md, row lap_settling). The difference is taken at full width and saturates at 8191. valid is low for
+the first samples after start and whenever a bank moved more than 21 laps in one sample.
 
 Only the parity and bit 0 of the count are clocked every lap. Bits 2:1, 5:3 and 9:6 sit behind the kit's
 clock gates (sg13g2_lgcp_1, a behavioural latch and AND in simulation), which open only in the lap before
@@ -116,18 +99,19 @@ edge and at every output change.
 
 ## Results
 
-`make logic`, which runs `python3 -m greyring.logic`, gave on the RTL with the sampling window:
+`make logic`, which runs `python3 -m greyring.logic`, gave:
 
 | Figure | Value | Limit |
 |---|---|---|
 | logic.cases | 57 | |
 | logic.failures | 0 | at most 0 |
 | logic.reset_unknowns | 0 | at most 0 |
-| logic.cpu_s | 88 | |
+| logic.cpu_s | 71 | |
 
-The run before the sampling window gave the same counts in 71 s of CPU. The sample across a removed clk
-pulse is tabulated below from an earlier run. The present model ring gives other counts at these unit
-delays (1010 over 4 laps at 0.401 ns, for example), and the table has not been redone:
+The bench log of this run matches that of the RTL before the shared lap count line for line. The sample
+across a removed clk pulse is tabulated below from an earlier run. The present model ring gives other
+counts at these unit delays (1010 over 4 laps at 0.401 ns, for example), and the table has not been
+redone:
 
 | Unit delay (ns) | Ring (MHz) | Count over 80 ns | Laps | code | valid |
 |---|---|---|---|---|---|
@@ -144,8 +128,8 @@ Every gap of 120 ns and longer that spans more than 21 laps read valid low, and 
 
 The planted fault tests/faults/lap_guard_window.patch starts the settled-count window at 48, so that a
 sample read at bank 0 position 47 takes the settled count plus one. `python3 -m greyring.logic` on a copy
-of the project with the patch applied gave 12 failures in 6 of the 57 cases, with and without the
-sampling window (steady and pulse_removed at 0.317 and 0.157 ns, steady at 0.063 ns, and test_mid). Before the lap count was shared, each bank had its
+of the project with the patch applied gave 12 failures in 6 of the 57 cases (steady and pulse_removed at
+0.317 and 0.157 ns, steady at 0.063 ns, and test_mid). Before the lap count was shared, each bank had its
 own guard and `signoff run signoff/grey_ring.toml --only faults` found 168 failures in 41 cases.
 
 ## Removed clk pulse, for the datasheet
