@@ -504,3 +504,21 @@ zeros into every bank (review WR1), which fits, but the run was not traced. The 
 routed loads went back to those of the second attempt. Driving valid low whenever a bank word is all zeros
 would be the first change to try before the window comes back.
 
+## Start-up count at slow
+In the clean-clone check of a5deab1, with the start gate resized, the start-up deck at slow in
+signoff/sequences.toml read 1.056 codes against the row's 1 (0.95 before). The twelve first valid samples
+read +0.12, +0.12, +0.92, -1.06, +0.01, +0.99, -0.02, -0.08, +0.03, +0.03, -0.14 and -0.96 codes from the
+ring's own count (read with `greyring.convert` from that run's dump). A code is the change of a sum of four
+floors, so even with exact quarters it sits up to one code from the ring's continuous count, and any
+bank spacing error (0.085 unit at slow in this run) lets a sample pass one code. The row stands in
+`signoff/pending` until the banks sit closer to their quarters at slow.
+
+
+## CI time of the clean-clone check of a5deab1
+`make check` took 70 min 19 s and `.ci/run` 4243 s, over the 60 minutes allowed, and it failed. Besides
+the open rows, the convert deck at tt passed its 40-minute time-out and the ring bench at fast its 30
+minutes, so converts_typ, startup_count, startup_samples and ring_frequency gave no value, and startup_count
+at slow in signoff/sequences.toml read 1.056 codes. The load stood at about 23 on the 8 cores for most of
+the run, since the main configuration on 8 jobs, the sequences on 5 and the ring and chain configurations
+all start together. The same configurations took 57 minutes at 865973e. The runs were not traced further.
+The jobs given to the configurations must add to the 8 cores, with the long decks started first.
