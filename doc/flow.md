@@ -205,3 +205,7 @@ ring that fast, so the bench's pass at that unit delay holds for an ideal lap wo
 - The die is sized by a core utilisation of 40% and the placer packs the cells to the lower left. The area
   has not been trimmed.
 - ORFS's `make lvs` fails as installed and is not run.
+- The lap settling limits take the fastest ring as a constant (175.3 MHz, `FASTEST_LAP_MHZ` in
+  greyring/flow.py) from the ring bench of the clean-clone check of 865973e, because benches share no
+  results. The start gate has been resized since, and the ring bench's new figure at fast and 0.85 V must
+  be typed in again once a clean-clone check gives it.
