@@ -92,14 +92,18 @@ model-sndr: build/logic.vvp layout
 test:
 	python3 -m pytest -q tests
 
+# Every configuration starts at once and none is niced: the sequences' single decks are the longest runs,
+# and a niced main configuration ran its own long decks into their time-outs. The transfer bench runs two
+# decks at a time, so the runs in flight add to about twice the eight cores at the start and fewer later.
 check: build/logic.vvp layout
 	@start=$$(date +%s); \
-	python3 -m pytest -q tests; tests=$$?; \
+	( python3 -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.status ) & \
 	( $(SIGNOFF) run signoff/sequences.toml -j 5 > build/sequences_signoff.log 2>&1; echo $$? > build/sequences_signoff.status ) & \
 	( $(SIGNOFF) run signoff/ring.toml -j 1 > build/ring_signoff.log 2>&1; echo $$? > build/ring_signoff.status ) & \
 	( $(SIGNOFF) run signoff/edge_chain.toml -j 1 > build/edge_chain_signoff.log 2>&1; echo $$? > build/edge_chain_signoff.status ) & \
-	nice -n 5 $(SIGNOFF) run $(CONFIG) -j $(JOBS); signoff=$$?; \
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS); signoff=$$?; \
 	wait; \
+	echo "--- pytest"; cat build/pytest.log; tests=$$(cat build/pytest.status); \
 	echo "--- signoff/sequences.toml"; cat build/sequences_signoff.log; sequences=$$(cat build/sequences_signoff.status); \
 	echo "--- signoff/ring.toml"; cat build/ring_signoff.log; ring=$$(cat build/ring_signoff.status); \
 	echo "--- signoff/edge_chain.toml"; cat build/edge_chain_signoff.log; chain=$$(cat build/edge_chain_signoff.status); \

@@ -90,6 +90,11 @@ bsink vring 0 i = {sink} * (temper < 0 ? {isink_slow} : (temper > 100 ? {isink_f
 .ic v(xcore.xbuffer.xdecap25.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap26.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap27.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap28.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap29.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap30.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap31.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap32.xmim.1)={vring_initial}
 .ic v(xcore.xbuffer.xdecap33.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap34.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap35.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap36.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap37.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap38.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap39.xmim.1)={vring_initial} v(xcore.xbuffer.xdecap40.xmim.1)={vring_initial}
 
+* linear solver
+* KLU solves this netlist about a tenth faster than the default sparse solver, with the same waveforms to
+* well under a picosecond. No converter deck runs .noise, where KLU is wrong in this ngspice.
+.option klu
+
 * conversion logic
 * The bridges switch at 0.6 V and drive 1.2 V, the middle of the supply range that the supply deck steps through.
 aadc [clk reset_source test ck3 ck2 ck1 ck0 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0] [dclk drst dtest dck3 dck2 dck1 dck0 dt30 dt29 dt28 dt27 dt26 dt25 dt24 dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16 dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0] to_logic

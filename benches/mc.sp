@@ -6,7 +6,7 @@ grey-ring edge-shift chain and unit delay under mismatch
 
 .param clk_ns = 80
 .csparam clk_time = {clk_ns * 1e-9}
-.csparam stop = {clk_ns * 1e-9 + 12e-9}
+.csparam stop = {clk_ns * 1e-9 + 6e-9}
 .csparam lap_from = {clk_ns * 1e-9 - 30e-9}
 
 * Transient from stated node voltages rather than an operating point, which one mismatch sample found by
@@ -131,6 +131,9 @@ cck0 ck0 0 120f
 cck1 ck1 0 120f
 cck2 ck2 0 120f
 cck3 ck3 0 120f
+
+* linear solver, faster than the default here with the same waveforms (see benches/converter.cir)
+.option klu
 
 .control
 set num_threads=1

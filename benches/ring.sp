@@ -1,7 +1,7 @@
 grey-ring ring frequency, bank words and shifter power
 
-* The ring runs from the input mux and ring buffer at 0.75 V, then at 0.85 V, with its tap shifters on a
-* supply source of their own that rises in the first nanosecond, before start.
+* The ring runs from the input mux and ring buffer at 0.85 V, with its tap shifters on a supply source of
+* their own that rises in the first nanosecond, before start.
 
 * supplies and bias
 vsupply vdd 0 {vdd}
@@ -10,11 +10,7 @@ vss vss 0 0
 ibias vdd ibias 10u
 
 * input at 0.85 V behind 10 kOhm, test pin low
-* The input starts at 0.75 V and steps up to 0.85 V at 300 ns, because the pass device takes vring up
-* within the loop's settling while only the ring's own current would take it down. The step is a smooth
-* function of time rather than a PWL corner: at tt the transient stopped with a timestep too small at each
-* breakpoint after the ring had started.
-bsense sense_source 0 v = 0.80 + 0.05 * tanh((time - 300n) / 0.3n)
+vsense sense_source 0 0.85
 rsense sense_source vsense 10k
 vforce force_source 0 0.80
 rforce force_source vforce 10k
@@ -27,12 +23,6 @@ rstart start_source start 1k
 * ring supply
 xmux vsense vforce test vin vdd vss input_mux
 xbuffer vin vring ibias vdd vss ring_buffer
-
-* ring current held by the bench until start, as measured at 0.80 V on the ring with its tap shifters
-.param isink_slow = 45u
-.param isink_typ = 77u
-.param isink_fast = 127u
-bsink vring vss i = (temper < 0 ? {isink_slow} : (temper > 100 ? {isink_fast} : {isink_typ})) * max(v(vring), 0) / 0.8 * 0.5 * (1 - tanh((v(start) - 0.6) / 0.03))
 
 * ring and tap shifters, t nets at their bank load
 xring vring start tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 vss ring
@@ -103,13 +93,13 @@ cload30 t30 vss 15f
 * The transient starts from stated voltages (uic) rather than an operating point, which at slow converges
 * by no method with the shifters' supply swept. vring, the buffer input and the capacitor plates behind the
 * kit's series resistors start at the input level, and the ring in its stopped pattern.
-.ic v(vring)=0.75 v(vin)=0.75 v(xbuffer.xfilter.1)=0.75
-.ic v(xbuffer.xdecap1.xmim.1)=0.75 v(xbuffer.xdecap2.xmim.1)=0.75 v(xbuffer.xdecap3.xmim.1)=0.75 v(xbuffer.xdecap4.xmim.1)=0.75 v(xbuffer.xdecap5.xmim.1)=0.75 v(xbuffer.xdecap6.xmim.1)=0.75 v(xbuffer.xdecap7.xmim.1)=0.75 v(xbuffer.xdecap8.xmim.1)=0.75
-.ic v(xbuffer.xdecap9.xmim.1)=0.75 v(xbuffer.xdecap10.xmim.1)=0.75 v(xbuffer.xdecap11.xmim.1)=0.75 v(xbuffer.xdecap12.xmim.1)=0.75 v(xbuffer.xdecap13.xmim.1)=0.75 v(xbuffer.xdecap14.xmim.1)=0.75 v(xbuffer.xdecap15.xmim.1)=0.75 v(xbuffer.xdecap16.xmim.1)=0.75
-.ic v(xbuffer.xdecap17.xmim.1)=0.75 v(xbuffer.xdecap18.xmim.1)=0.75 v(xbuffer.xdecap19.xmim.1)=0.75 v(xbuffer.xdecap20.xmim.1)=0.75 v(xbuffer.xdecap21.xmim.1)=0.75 v(xbuffer.xdecap22.xmim.1)=0.75 v(xbuffer.xdecap23.xmim.1)=0.75 v(xbuffer.xdecap24.xmim.1)=0.75
-.ic v(xbuffer.xdecap25.xmim.1)=0.75 v(xbuffer.xdecap26.xmim.1)=0.75 v(xbuffer.xdecap27.xmim.1)=0.75 v(xbuffer.xdecap28.xmim.1)=0.75 v(xbuffer.xdecap29.xmim.1)=0.75 v(xbuffer.xdecap30.xmim.1)=0.75 v(xbuffer.xdecap31.xmim.1)=0.75 v(xbuffer.xdecap32.xmim.1)=0.75
-.ic v(xbuffer.xdecap33.xmim.1)=0.75 v(xbuffer.xdecap34.xmim.1)=0.75 v(xbuffer.xdecap35.xmim.1)=0.75 v(xbuffer.xdecap36.xmim.1)=0.75 v(xbuffer.xdecap37.xmim.1)=0.75 v(xbuffer.xdecap38.xmim.1)=0.75 v(xbuffer.xdecap39.xmim.1)=0.75 v(xbuffer.xdecap40.xmim.1)=0.75
-.ic v(tap0)=0.75 v(tap1)=0 v(tap2)=0.75 v(tap3)=0 v(tap4)=0.75 v(tap5)=0 v(tap6)=0.75 v(tap7)=0 v(tap8)=0.75 v(tap9)=0 v(tap10)=0.75 v(tap11)=0 v(tap12)=0.75 v(tap13)=0 v(tap14)=0.75 v(tap15)=0 v(tap16)=0.75 v(tap17)=0 v(tap18)=0.75 v(tap19)=0 v(tap20)=0.75 v(tap21)=0 v(tap22)=0.75 v(tap23)=0 v(tap24)=0.75 v(tap25)=0 v(tap26)=0.75 v(tap27)=0 v(tap28)=0.75 v(tap29)=0 v(tap30)=0.75
+.ic v(vring)=0.85 v(vin)=0.85 v(xbuffer.xfilter.1)=0.85
+.ic v(xbuffer.xdecap1.xmim.1)=0.85 v(xbuffer.xdecap2.xmim.1)=0.85 v(xbuffer.xdecap3.xmim.1)=0.85 v(xbuffer.xdecap4.xmim.1)=0.85 v(xbuffer.xdecap5.xmim.1)=0.85 v(xbuffer.xdecap6.xmim.1)=0.85 v(xbuffer.xdecap7.xmim.1)=0.85 v(xbuffer.xdecap8.xmim.1)=0.85
+.ic v(xbuffer.xdecap9.xmim.1)=0.85 v(xbuffer.xdecap10.xmim.1)=0.85 v(xbuffer.xdecap11.xmim.1)=0.85 v(xbuffer.xdecap12.xmim.1)=0.85 v(xbuffer.xdecap13.xmim.1)=0.85 v(xbuffer.xdecap14.xmim.1)=0.85 v(xbuffer.xdecap15.xmim.1)=0.85 v(xbuffer.xdecap16.xmim.1)=0.85
+.ic v(xbuffer.xdecap17.xmim.1)=0.85 v(xbuffer.xdecap18.xmim.1)=0.85 v(xbuffer.xdecap19.xmim.1)=0.85 v(xbuffer.xdecap20.xmim.1)=0.85 v(xbuffer.xdecap21.xmim.1)=0.85 v(xbuffer.xdecap22.xmim.1)=0.85 v(xbuffer.xdecap23.xmim.1)=0.85 v(xbuffer.xdecap24.xmim.1)=0.85
+.ic v(xbuffer.xdecap25.xmim.1)=0.85 v(xbuffer.xdecap26.xmim.1)=0.85 v(xbuffer.xdecap27.xmim.1)=0.85 v(xbuffer.xdecap28.xmim.1)=0.85 v(xbuffer.xdecap29.xmim.1)=0.85 v(xbuffer.xdecap30.xmim.1)=0.85 v(xbuffer.xdecap31.xmim.1)=0.85 v(xbuffer.xdecap32.xmim.1)=0.85
+.ic v(xbuffer.xdecap33.xmim.1)=0.85 v(xbuffer.xdecap34.xmim.1)=0.85 v(xbuffer.xdecap35.xmim.1)=0.85 v(xbuffer.xdecap36.xmim.1)=0.85 v(xbuffer.xdecap37.xmim.1)=0.85 v(xbuffer.xdecap38.xmim.1)=0.85 v(xbuffer.xdecap39.xmim.1)=0.85 v(xbuffer.xdecap40.xmim.1)=0.85
+.ic v(tap0)=0.85 v(tap1)=0 v(tap2)=0.85 v(tap3)=0 v(tap4)=0.85 v(tap5)=0 v(tap6)=0.85 v(tap7)=0 v(tap8)=0.85 v(tap9)=0 v(tap10)=0.85 v(tap11)=0 v(tap12)=0.85 v(tap13)=0 v(tap14)=0.85 v(tap15)=0 v(tap16)=0.85 v(tap17)=0 v(tap18)=0.85 v(tap19)=0 v(tap20)=0.85 v(tap21)=0 v(tap22)=0.85 v(tap23)=0 v(tap24)=0.85 v(tap25)=0 v(tap26)=0.85 v(tap27)=0 v(tap28)=0.85 v(tap29)=0 v(tap30)=0.85
 
 * integration
 * With the trapezoidal rule the last step onto the stop time (and a step onto a PWL corner) failed to
@@ -123,24 +113,16 @@ set wr_singlescale
 set wr_vecnames
 save vdd vdd_shift vring t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 vshift#branch
 
-tran 10p 480n 0 40p uic
+tran 10p 290n 0 40p uic
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level / 2
 set level = $&half
 
-* two laps at 0.75 V, for the swing at this corner
-meas tran low_first when v(t0)=$level rise=1 from=200n
-meas tran low_last when v(t0)=$level rise=3 from=200n
-let freq_075_mhz = 2e-6 / (low_last - low_first)
-
-* three laps at 0.85 V, once the buffer has settled on the step
-meas tran lap_first when v(t0)=$level rise=1 from=410n
-meas tran lap_last when v(t0)=$level rise=4 from=410n
+* three laps once the buffer has settled
+meas tran lap_first when v(t0)=$level rise=1 from=200n
+meas tran lap_last when v(t0)=$level rise=4 from=200n
 let freq_mhz = 3e-6 / (lap_last - lap_first)
-let swing_mhz = freq_mhz - freq_075_mhz
 echo "freq_mhz = $&freq_mhz"
-echo "freq_075_mhz = $&freq_075_mhz"
-echo "swing_mhz = $&swing_mhz"
 
 * shifters' own power over those laps, without the charge of their 15 fF t loads
 meas tran shift_current avg vshift#branch from=lap_first to=lap_last

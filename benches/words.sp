@@ -107,14 +107,14 @@ set wr_vecnames
 save vdd vdd_shift t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 vshift#branch
 
 * The lap period at the slow corner is steady to 0.1% from about 35 ns. Words and skew come from the last
-* whole lap, power from the lap after 70 ns.
+* whole lap, power from the lap after 35 ns.
 op
-tran 10p 100n 0 20p
+tran 10p 70n 0 20p
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level / 2
 set level = $&half
-meas tran lap_first when v(t0)=$level rise=1 from=70n
-meas tran lap_last when v(t0)=$level rise=2 from=70n
+meas tran lap_first when v(t0)=$level rise=1 from=35n
+meas tran lap_last when v(t0)=$level rise=2 from=35n
 meas tran shift_current avg vshift#branch from=lap_first to=lap_last
 let freq_mhz = 1e-6 / (lap_last - lap_first)
 let shift_uw = -1e6 * vdd_level * shift_current - 31 * 15e-3 * vdd_level * vdd_level * freq_mhz

@@ -340,7 +340,7 @@ toggles mixed with gaps). It found no fault in the function.
      - major
      - The flow now times it on the routed logic (flow/lap_settling.tcl) from the t[0] pin to each bank
        register that samples a count bit or the copy, at the slow and fast Liberty with the 5% derate,
-       against 16 and 19.75 unit delays at the fastest ring of the converter (175.3 MHz, fast corner,
+       against 16 and 19.75 unit delays at the fastest ring of the converter (175.05 MHz, fast corner,
        0.85 V). The worst count bit arrives after 1.29 ns (slow Liberty) against 1.47 ns. The bench's
        unit delays above that ring's (down to 0.032 ns) are read correctly only with an ideal lap word.
      - Row lap_settling, from ``make flow`` (doc/flow.md, "Lap word settling").

@@ -21,8 +21,8 @@ CK_SPREAD_UNITS = 0.01
 # Lap word settling
 # The lap guard reads the count from bank 0's position 16 and the copy, which bank 3 holds, 19.75
 # unit delays after the copy's own edge. The fastest ring that the logic reads is the fast corner's
-# at 0.85 V (175.3 MHz, row ring_frequency), so 16 unit delays are 1.47 ns.
-FASTEST_LAP_MHZ = 175.3
+# at 0.85 V (175.05 MHz, row ring_frequency), so 16 unit delays are 1.47 ns.
+FASTEST_LAP_MHZ = 175.05
 COUNT_SETTLING_UNITS = 16.0
 COPY_SETTLING_UNITS = 19.75
 COUNT_REGISTERS = (["laps.bit0"] + [f"laps.low_bits[{i}]" for i in range(2)]

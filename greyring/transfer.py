@@ -21,8 +21,9 @@ CASES = [
 # after the 0.1 V step.
 FORCE_SECOND = 0.85
 FORCE_STEP_NS = 450
-# One ngspice run a worker, all at once, so that a corner takes as long as its longest run
-WORKERS = len(CASES)
+# Two ngspice runs at a time, so that the three corners of a sign-off run keep to six of the eight cores.
+# The test-mode run goes first and one level runs after it, so a corner takes about 1200 ns of simulation.
+WORKERS = 2
 PERIOD = 40e-9
 
 

@@ -95,8 +95,8 @@ def test_lap_settling_counts_from_each_registers_own_edge():
 
 def test_lap_settling_limits_are_16_and_19_75_unit_delays():
     count, copy = flow.settling_limits_ns()
-    assert count == pytest.approx(16 / (62 * 0.1753))
-    assert copy == pytest.approx(19.75 / (62 * 0.1753))
+    assert count == pytest.approx(16 / (62 * 0.17505))
+    assert copy == pytest.approx(19.75 / (62 * 0.17505))
 
 
 def test_lap_settling_takes_the_worst_corner_in_either_order():

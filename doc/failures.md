@@ -520,5 +520,21 @@ the open rows, the convert deck at tt passed its 40-minute time-out and the ring
 minutes, so converts_typ, startup_count, startup_samples and ring_frequency gave no value, and startup_count
 at slow in signoff/sequences.toml read 1.056 codes. The load stood at about 23 on the 8 cores for most of
 the run, since the main configuration on 8 jobs, the sequences on 5 and the ring and chain configurations
-all start together. The same configurations took 57 minutes at 865973e. The runs were not traced further.
-The jobs given to the configurations must add to the 8 cores, with the long decks started first.
+all start together. The same configurations took 57 minutes at 865973e.
+The cause was the main configuration's `nice -n 5`. With the sequences beside it and the transfer bench
+running its four decks at once, about 24 runs were in flight at the start, and each niced run got about a
+third of a core, so the convert deck at tt (about 860 CPU-seconds) passed its 40 minutes.
+
+The check now starts every configuration at the same priority, and the CPU time came down where the
+figures stay the same:
+
+| Change | Measured with `signoff sim` | CPU time |
+|---|---|---|
+| KLU in benches/converter.cir and benches/mc.sp | convert at tt: code_error 0.2164, startup_error 0.5311, spacing 0.0334, equal to the sparse solver's | 853 s against 930 s |
+| ring bench from 0.85 V, 290 ns instead of 480 ns | ring at tt 119.19 MHz, settled from 160 ns; the old deck read 118.74 MHz, still rising after its step | 204 s against 296 s |
+| words bench 70 ns instead of 100 ns | words at slow and fast, eight crossings: skew within 0.0005 unit, words and bubbles equal | about 15% less |
+| mismatch deck stops 6 ns after its clk edge instead of 12 ns | mc at tt, two samples: edge_error 0.04735 and 0.09017, equal | 240 s against 269 s with KLU |
+
+The transfer bench runs two decks at a time instead of four, so at most about 18 runs are in flight. The
+runs add to about 25,000 CPU-seconds, 52 minutes of the 8 cores, most of it in the converter decks at about
+1.2 CPU-seconds a nanosecond.

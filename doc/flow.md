@@ -187,10 +187,11 @@ session of its own at each Liberty corner, with the 5% derate. It defines the la
 and no ck clock, so every path runs from the pin through the lap buffer, the lap clock tree, the clock
 gates or the copy's inverter, and clock-to-q into the D pin of the bank register, and is reported as an
 unconstrained path. `greyring/flow.py` takes the worst count bit and the copy from the two corners and
-holds them to 16 and 19.75 unit delays of the fastest ring that the converter makes, which is 175.3 MHz at
-the fast corner and 0.85 V (row ring_frequency), so the limits are 1.47 ns and 1.82 ns. The margin left
-is the row lap_settling. `make flow` with these scripts on the present RTL gave 1.288 ns for the worst
-count bit (bit 1) at slow, 0.545 ns at fast and 0.966 ns for the copy, so 0.184 ns of margin.
+holds them to 16 and 19.75 unit delays of the fastest ring that the converter makes, which is 175.05 MHz
+at the fast corner and 0.85 V (row ring_frequency, `signoff sim signoff/grey_ring.toml ring --corner fast`
+on the ring bench that starts at 0.85 V), so the limits are 1.47 ns and 1.82 ns. The margin left is the
+row lap_settling. `make flow` with these scripts on the present RTL gave 1.288 ns for the worst count bit
+(bit 1) at slow, 0.545 ns at fast and 0.966 ns for the copy, so 0.186 ns of margin.
 
 The logic bench's fastest case, a unit delay of 0.032 ns (504 MHz a lap), is beyond this. There 16 unit
 delays are 0.51 ns, which the routed count misses at both Liberty corners. The converter never runs its
@@ -205,7 +206,6 @@ ring that fast, so the bench's pass at that unit delay holds for an ideal lap wo
 - The die is sized by a core utilisation of 40% and the placer packs the cells to the lower left. The area
   has not been trimmed.
 - ORFS's `make lvs` fails as installed and is not run.
-- The lap settling limits take the fastest ring as a constant (175.3 MHz, `FASTEST_LAP_MHZ` in
-  greyring/flow.py) from the ring bench of the clean-clone check of 865973e, because benches share no
-  results. The start gate has been resized since, and the ring bench's new figure at fast and 0.85 V must
-  be typed in again once a clean-clone check gives it.
+- The lap settling limits take the fastest ring as a constant (175.05 MHz, `FASTEST_LAP_MHZ` in
+  greyring/flow.py), typed in from the ring bench at fast, because benches share no results. A change to
+  the ring or its tap load must be followed by the ring bench at fast and the constant typed in again.
