@@ -92,16 +92,19 @@ model-sndr: build/logic.vvp layout
 test:
 	python3 -m pytest -q tests
 
-# Every configuration starts at once and none is niced: the sequences' single decks are the longest runs,
-# and a niced main configuration ran its own long decks into their time-outs. The transfer bench runs two
-# decks at a time, so the runs in flight add to about twice the eight cores at the start and fewer later.
+# The sign-off runs add to about 26,000 CPU-seconds, so the configurations share the eight cores with few
+# runs waiting. The main configuration takes six runs at a time and the transfer bench one deck at a time,
+# the sequences two, and the ring and chain configurations start when the sequences end, where the main
+# configuration's planted faults leave cores free. None is niced, because a niced configuration ran its long
+# decks into their time-outs.
 check: build/logic.vvp layout
 	@start=$$(date +%s); \
 	( python3 -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.status ) & \
-	( $(SIGNOFF) run signoff/sequences.toml -j 5 > build/sequences_signoff.log 2>&1; echo $$? > build/sequences_signoff.status ) & \
-	( $(SIGNOFF) run signoff/ring.toml -j 1 > build/ring_signoff.log 2>&1; echo $$? > build/ring_signoff.status ) & \
-	( $(SIGNOFF) run signoff/edge_chain.toml -j 1 > build/edge_chain_signoff.log 2>&1; echo $$? > build/edge_chain_signoff.status ) & \
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS); signoff=$$?; \
+	( $(SIGNOFF) run signoff/sequences.toml -j 2 > build/sequences_signoff.log 2>&1; echo $$? > build/sequences_signoff.status; \
+	  ( $(SIGNOFF) run signoff/ring.toml -j 4 > build/ring_signoff.log 2>&1; echo $$? > build/ring_signoff.status ) & \
+	  ( $(SIGNOFF) run signoff/edge_chain.toml -j 2 > build/edge_chain_signoff.log 2>&1; echo $$? > build/edge_chain_signoff.status ) & \
+	  wait ) & \
+	TRANSFER_WORKERS=1 $(SIGNOFF) run $(CONFIG) -j 6; signoff=$$?; \
 	wait; \
 	echo "--- pytest"; cat build/pytest.log; tests=$$(cat build/pytest.status); \
 	echo "--- signoff/sequences.toml"; cat build/sequences_signoff.log; sequences=$$(cat build/sequences_signoff.status); \

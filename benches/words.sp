@@ -97,7 +97,7 @@ cload30 t30 vss 15f
 
 * operating point iterations
 * At ss, 125 C and 1.32 V the transient's own operating point ran out of gmin steps. More iterations a step
-* let a plain op converge, and the transient starts its own search from there.
+* let it converge by source stepping.
 .option itl1=300 itl2=200
 
 .control
@@ -108,7 +108,6 @@ save vdd vdd_shift t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17
 
 * The lap period at the slow corner is steady to 0.1% from about 35 ns. Words and skew come from the last
 * whole lap, power from the lap after 35 ns.
-op
 tran 10p 70n 0 20p
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level / 2

@@ -21,9 +21,9 @@ CASES = [
 # after the 0.1 V step.
 FORCE_SECOND = 0.85
 FORCE_STEP_NS = 450
-# Two ngspice runs at a time, so that the three corners of a sign-off run keep to six of the eight cores.
-# The test-mode run goes first and one level runs after it, so a corner takes about 1200 ns of simulation.
-WORKERS = 2
+# ngspice runs at a time: all four by default, and one in make check, where the other configurations fill
+# the cores
+WORKERS = int(os.environ.get("TRANSFER_WORKERS", len(CASES)))
 PERIOD = 40e-9
 
 
