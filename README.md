@@ -28,41 +28,42 @@ and brings the lap clock, divided by 8, out to a pin that a frequency counter ca
 The ring and the edge-shift chain are drawn (`make layout`), and every transistor bench simulates their
 extracted netlists, with the input mux, ring buffer and level shifters as schematics. The model rows come
 from the real-number model, whose tables the model bench simulates at the same corner. Every figure below
-comes from the sign-off runs in `make check` of the clean-clone check of commit 865973e (`.ci/run`); the
+comes from the sign-off runs in `make check` of the clean-clone check of commit bf236c6 (`.ci/run`); the
 datasheet (doc/datasheet.md) holds those runs' whole table. Rows that are not met stand in
 `signoff/pending` with their figure and reason.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Code against the ring's own count, 0.80 V (convert, transfer) | at most 2 codes | 0.024, 0.069 | 0.105 | 0.160 | met, extracted |
-| Sensitivity, 0.75 to 0.85 V (transfer) | at most 350 uV/LSB | 246.0 | 291.1 | 237.5 | met, extracted; stretch 200 missed |
-| Smaller rise of the mean code (transfer) | at least 1 code | 198.0 | 165.3 | 209.3 | met, extracted |
-| Ring frequency at 0.85 V (ring) | at most 500 MHz | 119.1 | 78.4 | 175.3 | met, extracted |
+| Code against the ring's own count, 0.80 V (convert, transfer) | at most 2 codes | 0.216, 0.009 | 0.024 | 0.219 | met, extracted |
+| Sensitivity, 0.75 to 0.85 V (transfer) | at most 350 uV/LSB | 246.9 | 292.2 | 237.8 | met, extracted; stretch 200 missed |
+| Smaller rise of the mean code (transfer) | at least 1 code | 197.5 | 164.5 | 209.8 | met, extracted |
+| Ring frequency at 0.85 V (ring) | at most 500 MHz | 119.2 | 78.8 | 175.1 | met, extracted |
 | Loop phase margin, running / stopped ring (loop) | at least 50 deg | 69.5 / 83.7 | 71.1 / 81.8 | 68.2 / 87.5 | met, extracted ring |
 | Loop crossover, running ring (loop) | at least 10 MHz | 11.9 | 11.4 | 11.8 | met |
-| Code shift for vdd 1.08 to 1.32 V, input-referred (supply) | at most 5 mV | 1.85 | 1.57 | 3.01 | met, extracted |
-| Test mode prediction (transfer) | at most 1% | 0.17 | 0.30 | 0.02 | met, extracted |
-| SNDR, 20 mVpp 250 kHz tone, 1 MHz band (model) | at least 42 dB | 44.3 | 45.5 | 43.4 | met, model; stretch 48 missed |
-| Model against transistor sensitivity (transfer) | at most 3% | 0.15 | 0.16 | 0.12 | met |
-| Edge spacing, 20 mismatch samples, quarters at the banks' mean (mc) | at most 0.125 unit | 0.123 | | | met, extracted chain, within the deck's settling error (pending mc_settling) |
-| Bank spacing in the whole converter, quarters at the banks' mean (transfer) | at most 0.125 unit | 0.080 | 0.076 | 0.118 | met, extracted |
-| Single samples after start, twelve (convert) | at most 1 code | 0.60 | 0.95 | | met, extracted |
-| Power-up with reset held (startup) | at most 2 codes | | 1.05 | 0.67 | met, extracted |
-| Reset 40 ns into the supply ramp (startup_early) | at most 2 codes | | | 1.05 | met, extracted |
-| Restarts at three ring phases (reset_phases) | at most 2 codes | 0.57 | | | met, extracted |
+| Code shift for vdd 1.08 to 1.32 V, input-referred (supply) | at most 5 mV | 1.93 | 1.57 | 3.07 | met, extracted |
+| Test mode prediction (transfer) | at most 1% | 0.11 | 0.26 | 0.02 | met, extracted |
+| SNDR, 20 mVpp 250 kHz tone, 1 MHz band (model) | at least 42 dB | 44.4 | 45.7 | 43.5 | met, model; stretch 48 missed |
+| Model against transistor sensitivity (transfer) | at most 3% | 0.22 | 0.16 | 0.01 | met |
+| Edge spacing, 20 mismatch samples, quarters at the banks' mean (mc) | at most 0.125 unit | 0.179 | | | pending, extracted chain (sample 8; 19 of 20 within 0.123) |
+| Bank spacing in the whole converter, quarters at the banks' mean (transfer) | at most 0.125 unit | 0.026 | 0.100 | 0.101 | met, extracted |
+| Single samples after start, twelve (convert) | at most 1 code | 0.53 | 1.06 | | tt met, slow pending, extracted |
+| Power-up with reset held (startup) | at most 2 codes | | 0.13 | 1.41 | met, extracted |
+| Reset 40 ns into the supply ramp (startup_early) | at most 2 codes | | | 1.15 | met, extracted |
+| Restarts at three ring phases (reset_phases) | at most 2 codes | 0.53 | | | met, extracted |
 | Tap shifters' current with the ring stopped (stopped) | at most 0.1 uA | 0.0035 | | | met, schematic shifters |
-| Words, bubbles and shifter skew at the four supply and temperature crossings (words) | 62, 0, within 0.25 unit | 62, 0, -0.160 | 62, 0, -0.211 | 62, 0, +0.128 | met, extracted |
+| Words, bubbles and shifter skew at the four supply and temperature crossings (words) | 62, 0, within 0.25 unit | 62, 0, -0.160 | 62, 0, -0.210 | 62, 0, +0.127 | met, extracted |
 | Logic bench and reset test (Icarus) | 0 failures, 0 unknowns | 0, 0 | | | met |
 | Setup / hold slack after routing, 5% derate (flow) | at least 0 ns | | 0.156 / 0.291 | 0.662 / 0.123 | met |
+| Lap word settling after routing, at the fast ring (flow) | at least 0 ns | | 0.186 | | met |
 | Routing violations (flow) | 0 | 0 | | | met |
-| Power at 0.80 V, analog plus logic (power) | at most 0.8 mW | 1.31 | | | pending (analog 0.50, logic 0.81) |
+| Power at 0.80 V, analog plus logic (power) | at most 0.8 mW | 1.31 | | | pending, out of reach (analog 0.50, logic 0.81) |
 
 The loop's transient step with the ring running (`make loop-step`) reads 67.0, 68.7 and 65.7 degrees at tt, slow
 and fast, 2.4 to 2.5 degrees under the .ac, within the 5 degrees that the step script allows (a tolerance set here,
 not by the specification), and the copy without the decap fails both (doc/loop_step.md). The ck nets'
 delays in the routed logic spread by 0.24 ps at fast (make flow), against 0.01 unit (0.6 ps). The vring
 decap is 200 pF, forty units of a 22 um cap_cmim over a 176 um / 2 um PMOS, about 23,000 um2 (0.023 mm2).
-The drawn ring is 47.9 um x 9.4 um and the drawn chain 233.7 um x 17.6 um. The crossings outside CI are in
+The drawn ring is 47.9 um x 10.0 um and the drawn chain 233.7 um x 18.2 um (`make layout`). The crossings outside CI are in
 doc/corners.md. There the loop's crossover misses 10 MHz at 125 C and 1.08 V (5.74 MHz at ss, 8.38 MHz at
 ff, `signoff sim benches/crossings.toml loop --corner slow_hot`, and `fast_low_supply`), which stands in
 `signoff/pending` with the buffer change that meets it.
@@ -76,32 +77,33 @@ Two commands set up and check a fresh machine:
 
 | Target | What it runs | Time on this machine |
 |---|---|---|
-| `make typ` | the convert bench at tt | about 12 min |
+| `make typ` | the convert bench at tt | about 15 min |
 | `make corners` | transfer, ring, words, loop and supply at slow, tt and fast | about 1.5 h on 3 cores |
-| `make mc` | 20 mismatch samples of the ring, chain and ck shifters on the real buffer | about 10 min on 8 cores |
+| `make mc` | 20 mismatch samples of the ring, chain and ck shifters on the real buffer | about 4 min on 8 cores |
 | `make loop-step` | the loop's 2 mV input step with the ring running against the loop bench's .ac at slow, tt and fast, and both on a copy without the decap (doc/loop_step.md) | about 27 min on 2 cores |
-| `make testmode` | the transfer bench, which holds the forced-pin run stepped from 0.75 to 0.85 V | about 15 min on 4 cores |
+| `make testmode` | the transfer bench, which holds the forced-pin run stepped from 0.75 to 0.85 V | about 16 min on 4 cores |
 | `make layout`, `make lvs`, `make pex` | draw the ring and the chain, match and extract them | under a minute |
 | `make model-sndr` | the model bench at the fast corner | about 5 min |
 | `make logic` | the Icarus bench and reset test of the logic around the model | about 1 min |
 | `make flow` | the stock OpenROAD flow of the logic, and `benches/routed_loads.cir` | about 6 min |
 | `make datasheet` | doc/datasheet.md and its plots from the last `make check` | seconds |
 | `make crossings` | loop, words and nominal mc at six crossings of benches/crossings.toml | about 1 h |
-| `make check` | pytest, then `signoff run` on signoff/grey_ring.toml, with signoff/sequences.toml, signoff/ring.toml and signoff/edge_chain.toml beside it | about 57 min on 8 cores (see below) |
+| `make check` | pytest beside `signoff run` on signoff/grey_ring.toml and signoff/sequences.toml, then signoff/ring.toml and signoff/edge_chain.toml | about 66 min on 8 cores, over the 60 allowed (see below) |
 
-CPU time of one run on this machine, from `signoff sim` runs of the present netlists: a converter deck takes
-about 1.1 s a nanosecond once the ring runs (convert 720 ns, transfer four decks of 420 to 800 ns at once,
-supply 940 ns, startup 940 ns, startup_early 780 ns, reset_phases 1500 ns, power 400 ns), one mismatch
-sample about 105 s, words 60 to 100 s, the ring bench about 8 min, the loop bench about 4 min, the loop step
-deck 250 to 300 s, the model bench 250 to 320 s, the logic bench about 70 s and the flow about 6 min (measured on 2 threads;
-it now runs on 4).
+CPU time of one run on this machine, from `signoff sim` runs of the present netlists with few other runs
+beside them: a converter deck takes about 1.2 s a nanosecond (convert 720 ns in 860 s at tt, transfer four
+decks of 420 to 800 ns, supply 940 ns, startup 940 ns, startup_early 780 ns, reset_phases 1500 ns, power
+400 ns), one mismatch sample about 80 s, a words run 60 to 150 s, the ring bench 160 to 260 s, the loop bench
+170 s at tt and 360 s at slow (its operating points need source stepping there), the model bench 310 to 380 s
+on two threads, the logic bench about 70 s and the flow about 6 min on 4 threads.
 
-The clean-clone check of commit 865973e took 57 min 11 s in `make check` and about 59 minutes for the whole
-of `.ci/run` on 8 cores, inside the 60 minutes allowed but with little room. Its runs add to about 23,000
-CPU-seconds, 48 minutes of the 8 cores with no idle time. signoff starts a configuration's runs in the
-order of its rows, so the long start-up and restart decks sit in signoff/sequences.toml, which starts at
-the same time as signoff/grey_ring.toml, and the main configuration runs at a lower priority so that those
-long single decks are not the last to finish. doc/failures.md has the breakdown.
+These runs add to about 26,000 CPU-seconds when each runs alone and about 29,000 in the check, so `make check`
+keeps the runs in flight near the core count and starts the longest first. The main configuration runs six
+at a time with the transfer bench's decks one after another, signoff/sequences.toml runs two at a time
+beside it, and signoff/ring.toml and signoff/edge_chain.toml follow the sequences, while the main
+configuration's planted faults leave cores free. The clean-clone check of bf236c6 kept the load at 8 and
+took 65 min 39 s in `make check` with 29,330 CPU-seconds, over the 60 minutes allowed, which stands in
+`signoff/pending` as ci_time. doc/failures.md has the history and the next changes.
 
 The project needs `signoff`, the sign-off command installed on the design machine, besides ngspice with
 XSPICE, Icarus Verilog, Yosys with its built-in slang reader, OpenROAD with OpenSTA and the OpenROAD flow

@@ -538,3 +538,50 @@ figures stay the same:
 The transfer bench runs two decks at a time instead of four, so at most about 18 runs are in flight. The
 runs add to about 25,000 CPU-seconds, 52 minutes of the 8 cores, most of it in the converter decks at about
 1.2 CPU-seconds a nanosecond.
+
+
+## CI time of the clean-clone check of b66010a
+With the priorities evened out and the cuts above, every row ran and the check passed functionally, but
+`make check` took 64 min 7 s and `.ci/run` 3872 s. The run folders' times show the pattern. The main
+configuration on eight jobs started the convert deck, the three transfer runs (two decks at a time) and the
+ring and loop benches at once, so the supply decks started 9 to 15 minutes in and took 33 to 36 minutes
+beside everything else, mc started at 39 minutes, the flow at 50 minutes, and the planted faults ran from
+57 to 64 minutes (the loop bench at slow takes about 6 minutes there, because each of its six operating
+points needs source stepping after both gmin stepping methods fail). The load stood at 16 to 18 for the
+first 45 minutes. A model of the schedule with each run's CPU time from single runs (a converter deck at
+about 1.2 s a nanosecond) gave 64.9 minutes for this arrangement.
+
+These cuts were tried and not kept:
+
+- A reltol of 2e-3 ran a 200 ns converter deck only 5% faster than 1e-3 (both with KLU).
+- Skipping gmin stepping in the loop deck (gminsteps=0) failed an operating point at slow, and so did node
+  sets for the buffer at its typical levels.
+- Timing the test-mode run's force step by process (300 and 590 ns at tt) left vring 3.7 mV from its level
+  in the last windows, since it settles about 150 ns after the step and the codes come two samples late.
+
+The words deck's separate operating point was dropped (the transient's own converges with the deck's
+iteration limits at the four crossings of the slow corner, with the same words and skew). The same model
+puts the arrangement of bf236c6 (six main runs at a time, the transfer decks one after another, two sequence
+runs at a time, then the ring and chain configurations) at about 58.7 minutes.
+
+
+## CI time of the clean-clone check of bf236c6
+With six main runs and two sequence runs at a time the load stayed at 8 for the whole check, and every
+configuration passed or stood open only on its pending rows, but `make check` took 65 min 39 s and `.ci/run`
+3965 s. `/usr/bin/time` around `.ci/run` counted 29,330 CPU-seconds of user time and 117 of system time,
+more than the 28,800 that 8 cores give in 60 minutes, so no order of the same runs fits. Each run took about
+13% more CPU time in the check than alone (the convert deck at tt 16.2 minutes against 860 s), which the
+schedule model had left out, and it put this arrangement at 58.7 minutes.
+
+The converter decks take about 70% of the CPU time (transfer 28%, sequences 21%, supply 13%, convert and
+power 6%). Each of them spends about 290 ns before its counted samples: 90 ns from reset to start, two held
+samples and two samples of code latency. The next changes, in the order of what they save:
+
+- One transfer deck that steps the input from 0.75 to 0.80 to 0.85 V, in place of three decks of 420 ns
+  (about 270 ns a corner, since each level then needs only its settling and four samples).
+- The test-mode levels timed by process with stop at 390 ns after the step (about 250 ns at tt and ff).
+- The loop bench's operating points at slow, which take about 6 minutes through source stepping, both in
+  its row and in the planted decap fault that ends the check.
+
+The row stands in `signoff/pending` as ci_time.
+
