@@ -92,13 +92,15 @@ model-sndr: build/logic.vvp layout
 test:
 	python3 -m pytest -q tests
 
-# The sign-off runs add to about 26,000 CPU-seconds, so the configurations share the eight cores with few
-# runs waiting. The main configuration takes six runs at a time and the transfer bench one deck at a time,
-# the sequences two, and the ring and chain configurations start when the sequences end, where the main
-# configuration's planted faults leave cores free. None is niced, because a niced configuration ran its long
-# decks into their time-outs.
+# The sign-off runs add to about 29,000 CPU-seconds in the check, so the configurations share the eight
+# cores with few runs waiting. The main configuration takes six runs at a time and the transfer bench one
+# deck at a time, the sequences two, and the ring and chain configurations start when the sequences end,
+# where the main configuration's planted faults leave cores free. None is niced, because a niced
+# configuration ran its long decks into their time-outs. Old status files are removed first, so that a
+# configuration that never ran fails the check.
 check: build/logic.vvp layout
 	@start=$$(date +%s); \
+	rm -f build/pytest.status build/sequences_signoff.status build/ring_signoff.status build/edge_chain_signoff.status; \
 	( python3 -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.status ) & \
 	( $(SIGNOFF) run signoff/sequences.toml -j 2 > build/sequences_signoff.log 2>&1; echo $$? > build/sequences_signoff.status; \
 	  ( $(SIGNOFF) run signoff/ring.toml -j 4 > build/ring_signoff.log 2>&1; echo $$? > build/ring_signoff.status ) & \
