@@ -389,3 +389,21 @@ any case that the converter makes.
        skew out, so no run shows it. The bank flip-flops' own setup difference between rising and falling
        data was not simulated before the window either.
      - None. The window is not in the RTL.
+
+A reading of the datasheet against the runs behind it found one fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DS1
+     - Its status column implied bases that it never gives; the valid row did not warn of supply settling
+       in the first valid codes.
+     - minor
+     - Template says what ran, and warns.
+     - greyring/datasheet.py.

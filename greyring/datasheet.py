@@ -158,7 +158,7 @@ next, so the noise is shaped to first order.
 | clk | in | 25 MHz sample clock, low for at most 4 ns of each period |
 | rst_n | in | Asynchronous reset, low active |
 | code[12:0] | out | Code of the last sample, quarter unit delays |
-| valid | out | High while code is good: low for the first three samples after start and on a sample that spans more laps than the logic counts |
+| valid | out | High when code holds a complete sample: low for the first three samples after start and on a sample that spans more laps than the logic counts. The first valid codes after start can still carry the ring supply's settling, most at 125 C and 1.08 V, where the buffer loop is slowest |
 | test_clk | out | Lap clock divided by 8 in test mode |
 | vdd, vss | supply | 1.08 to 1.32 V, ground |
 
@@ -174,10 +174,14 @@ next, so the noise is shaped to first order.
 
 ## Results
 
-Every figure below comes from the sign-off run named at the top, as its own table gives it. The status says
-whether a row was judged on the netlists with the drawn and extracted ring and edge chain, on the
-schematic, or on the model. The model's noise and jitter are estimates from .noise, because ngspice has no
-periodic noise analysis. Rows that are not met stand in the project's pending list with their reason.
+Every figure below comes from the sign-off run named at the top, as its own table gives it. The status
+column is the sign-off tool's, which writes "on the schematic" on every transistor and model row. The
+transistor rows ran on the extracted ring and edge chain with the input mux, ring buffer and level shifters
+as schematics, and the rows marked model ran on the model. The Icarus rows ran the RTL against the model's
+ring and edge chain, and the slack, routing and lap word rows and the logic part of the power row come
+from the routed logic of the stock flow. The model's noise and jitter are estimates from .noise, because
+ngspice has no periodic noise analysis. Rows that are not met stand in the project's pending list with
+their reason.
 
 {results}
 
