@@ -28,7 +28,7 @@ and brings the lap clock, divided by 8, out to a pin that a frequency counter ca
 The ring and the edge-shift chain are drawn (`make layout`), and every transistor bench simulates their
 extracted netlists, with the input mux, ring buffer and level shifters as schematics. The model rows come
 from the real-number model, whose tables the model bench simulates at the same corner. Every figure below
-comes from the sign-off runs in `make check` of the clean-clone check of commit bf236c6 (`.ci/run`); the
+comes from the sign-off runs in `make check` of the clean-clone check of commit c0d9aa1 (`.ci/run`); the
 datasheet (doc/datasheet.md) holds those runs' whole table. Rows that are not met stand in
 `signoff/pending` with their figure and reason.
 
@@ -75,7 +75,7 @@ Two commands set up and check a fresh machine:
     make typ      # the whole converter at 0.80 V, typical corner
     make check    # the measurement tests, then the sign-off runs of every configuration in signoff/
 
-| Target | What it runs | Time on this machine |
+| Target | What it runs | Time on the machine of the bf236c6 check |
 |---|---|---|
 | `make typ` | the convert bench at tt | about 15 min |
 | `make corners` | transfer, ring, words, loop and supply at slow, tt and fast | about 1.5 h on 3 cores |
@@ -88,10 +88,11 @@ Two commands set up and check a fresh machine:
 | `make flow` | the stock OpenROAD flow of the logic, and `benches/routed_loads.cir` | about 6 min |
 | `make datasheet` | doc/datasheet.md and its plots from the last `make check` | seconds |
 | `make crossings` | loop, words and nominal mc at six crossings of benches/crossings.toml | about 1 h |
-| `make check` | pytest beside `signoff run` on signoff/grey_ring.toml and signoff/sequences.toml, then signoff/ring.toml and signoff/edge_chain.toml | about 66 min on 8 cores, over the 60 allowed (see below) |
+| `make check` | pytest beside `signoff run` on signoff/grey_ring.toml and signoff/sequences.toml, then signoff/ring.toml and signoff/edge_chain.toml | about 66 min on 8 cores there and 120 min on the 2.0 GHz cores of the c0d9aa1 check, over the 60 allowed (see below) |
 
-CPU time of one run on this machine, from `signoff sim` runs of the present netlists with few other runs
-beside them: a converter deck takes about 1.2 s a nanosecond (convert 720 ns in 860 s at tt, transfer four
+The times above were measured on the machine of the bf236c6 check; on the 2.0 GHz Xeon cores of the
+clean-clone check of c0d9aa1 the check used 1.79 times its CPU time. CPU time of one run on the first
+machine, from `signoff sim` runs of the present netlists with few other runs beside them: a converter deck takes about 1.2 s a nanosecond (convert 720 ns in 860 s at tt, transfer four
 decks of 420 to 800 ns, supply 940 ns, startup 940 ns, startup_early 780 ns, reset_phases 1500 ns, power
 400 ns), one mismatch sample about 80 s, a words run 60 to 150 s, the ring bench 160 to 260 s, the loop bench
 170 s at tt and 360 s at slow (its operating points need source stepping there), the model bench 310 to 380 s
@@ -102,8 +103,9 @@ keeps the runs in flight near the core count and starts the longest first. The m
 at a time with the transfer bench's decks one after another, signoff/sequences.toml runs two at a time
 beside it, and signoff/ring.toml and signoff/edge_chain.toml follow the sequences, while the main
 configuration's planted faults leave cores free. The clean-clone check of bf236c6 kept the load at 8 and
-took 65 min 39 s in `make check` with 29,330 CPU-seconds, over the 60 minutes allowed, which stands in
-`signoff/pending` as ci_time. doc/failures.md has the history and the next changes.
+took 65 min 39 s in `make check` with 29,330 CPU-seconds; that of c0d9aa1, on 2.0 GHz cores and with every
+time-out doubled (`patience = 2`), took 119 min 56 s with 52,506 CPU-seconds. Both are over the 60 minutes
+allowed, which stands in `signoff/pending` as ci_time. doc/failures.md has the history and the next changes.
 
 The project needs `signoff`, the sign-off command installed on the design machine, besides ngspice with
 XSPICE, Icarus Verilog, Yosys with its built-in slang reader, OpenROAD with OpenSTA and the OpenROAD flow
