@@ -92,8 +92,8 @@ Two commands set up and check a fresh machine:
 
 The times above were measured on the machine of the bf236c6 check; on the 2.0 GHz Xeon cores of the
 clean-clone check of c0d9aa1 the check used 1.79 times its CPU time. CPU time of one run on the first
-machine, from `signoff sim` runs of the present netlists with few other runs beside them: a converter deck takes about 1.2 s a nanosecond (convert 720 ns in 860 s at tt, transfer four
-decks of 420 to 800 ns, supply 940 ns, startup 940 ns, startup_early 780 ns, reset_phases 1500 ns, power
+machine, from `signoff sim` runs of the present netlists with few other runs beside them: a converter deck
+takes about 1.2 s a nanosecond (convert 720 ns in 860 s at tt, transfer four decks of 420 to 800 ns, supply 940 ns, startup 940 ns, startup_early 780 ns, reset_phases 1500 ns, power
 400 ns), one mismatch sample about 80 s, a words run 60 to 150 s, the ring bench 160 to 260 s, the loop bench
 170 s at tt and 360 s at slow (its operating points need source stepping there), the model bench 310 to 380 s
 on two threads, the logic bench about 70 s and the flow about 6 min on 4 threads.

@@ -586,14 +586,13 @@ samples and two samples of code latency. The next changes, in the order of what 
 The row stands in `signoff/pending` as ci_time.
 
 
-
 ## Transfer time-out in the clean-clone check of e4911cd
 The clean-clone check of e4911cd ran on 2.0 GHz Xeon cores and failed: the transfer bench had not finished
 after its 60 minutes at any corner, so the six rows that read it gave no value. Its four decks run one after
-another in the check, and they took 1418 to 1764 s for the test deck and 718 to 921 s for each level, about
-74 minutes a corner at fast. Every other run finished, but slower than in earlier checks (the convert deck
-at tt 1476 s against 860 s alone there, supply at fast 2342 s, reset_phases 2789 s), and `make check` took 105 min
-20 s with 45,256 CPU-seconds of user time. The main and sequence configurations now set `patience = 2`,
+another in the check; the test deck took 1418 to 1764 s and each level deck that finished 718 to 921 s,
+which puts a corner at about 74 minutes at fast. Every other run finished, but slower than in earlier checks
+(the convert deck at tt 1476 s against 860 s alone there, supply at fast 2342 s, reset_phases 2789 s), and
+`make check` took 105 min 20 s with 45,256 CPU-seconds of user time. The main and sequence configurations now set `patience = 2`,
 which doubles every bench's time-out; no deck or figure changed. The clean-clone check of c0d9aa1 on the same
 cores passed, with every configuration passing or open only on its pending rows, but `make check` took 119
 min 56 s with 52,506 CPU-seconds of user time, 1.79 times the 29,330 of the check of bf236c6.
