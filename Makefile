@@ -50,7 +50,7 @@ crossings: build/logic.vvp layout
 mc: build/logic.vvp layout
 	$(SIGNOFF) sim $(CONFIG) mc --corner tt --samples 20 --out build/mc -j $(JOBS)
 
-# the transfer bench holds the forced-pin runs at 0.75 and 0.85 V
+# the transfer run holds the forced-pin levels at 0.75 and 0.85 V
 testmode: build/logic.vvp layout
 	$(SIGNOFF) sim $(CONFIG) transfer --corner tt --out build/testmode -j 1
 
@@ -106,7 +106,7 @@ check: build/logic.vvp layout
 	  ( $(SIGNOFF) run signoff/ring.toml -j 4 > build/ring_signoff.log 2>&1; echo $$? > build/ring_signoff.status ) & \
 	  ( $(SIGNOFF) run signoff/edge_chain.toml -j 2 > build/edge_chain_signoff.log 2>&1; echo $$? > build/edge_chain_signoff.status ) & \
 	  wait ) & \
-	TRANSFER_WORKERS=1 $(SIGNOFF) run $(CONFIG) -j 6; signoff=$$?; \
+	$(SIGNOFF) run $(CONFIG) -j 6; signoff=$$?; \
 	wait; \
 	echo "--- pytest"; cat build/pytest.log; tests=$$(cat build/pytest.status); \
 	echo "--- signoff/sequences.toml"; cat build/sequences_signoff.log; sequences=$$(cat build/sequences_signoff.status); \

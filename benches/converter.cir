@@ -8,10 +8,16 @@
 .param vin = 0.80
 .param vin_second = vin
 .param vin_step_ns = 1e4
+.param vin_third = vin_second
+.param vin_third_ns = 2e4
 .param vforce = 0.80
 .param vforce_second = vforce
 .param vforce_step_ns = 1e4
 .param testmode = 0
+.param test_second = testmode
+.param test_step_ns = 1e4
+.param test_third = test_second
+.param test_third_ns = 2e4
 .param vdd_first = vdd
 .param vdd_second = vdd
 .param vdd_step_ns = 1e4
@@ -36,11 +42,15 @@ vss vss 0 0
 ibias vdd ibias 10u
 
 * sense and force pads, each behind 10 kOhm
-vsense sense_source 0 pwl(0 {vin} {vin_step_ns * 1e-9} {vin} {vin_step_ns * 1e-9 + 1e-9} {vin_second})
+vsense sense_source 0 pwl(0 {vin} {vin_step_ns * 1e-9} {vin} {vin_step_ns * 1e-9 + 1e-9} {vin_second}
++ {vin_third_ns * 1e-9} {vin_second} {vin_third_ns * 1e-9 + 1e-9} {vin_third})
 rsense sense_source vsense 10k
 vforce force_source 0 pwl(0 {vforce} {vforce_step_ns * 1e-9} {vforce} {vforce_step_ns * 1e-9 + 1e-9} {vforce_second})
 rforce force_source vforce 10k
-btest test_source 0 v = {testmode} * v(vdd)
+* The test pin's schedule is a function of time inside the B source, which adds no node, so a deck that
+* holds test constant solves the same matrix as with a constant source.
+btest test_source 0 v = pwl(time, 0, {testmode}, {test_step_ns * 1e-9}, {testmode}, {test_step_ns * 1e-9 + 0.1e-9},
++ {test_second}, {test_third_ns * 1e-9}, {test_second}, {test_third_ns * 1e-9 + 0.1e-9}, {test_third}, 1, {test_third}) * v(vdd)
 rtest test_source test 1k
 
 * clk at 25 MHz with 100 ps edges, low for 4 ns of each period, from the logic supply

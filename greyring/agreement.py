@@ -5,23 +5,31 @@ from pathlib import Path
 import numpy as np
 
 from . import codes, model, ringtable
-from .waves import BadDump, read
+from .waves import BadDump
 
-# Laps read over this stretch at the end of each run, where the counted samples lie
+# Laps read over at most this stretch at the end of each level, where the counted samples lie
 TAIL = 200e-9
 SAMPLES = 40
 COUNTED = 16
 
 
-def run_tables(dumps, levels):
-    """Unit delay against vring from every lap at the end of each run, and vring against the input."""
+def run_tables(dumps, levels, spans=None):
+    """Unit delay against vring from every lap at the end of each level, and vring against the input.
+
+    Each level is a dump of its own, read at its end, or a (begin, end) span of the dump given for it.
+    """
     if len(dumps) != len(levels) or len(levels) < 2:
         raise BadDump("one dump is needed for each of at least two levels")
+    spans = spans or [(-np.inf, np.inf)] * len(dumps)
+    if len(spans) != len(dumps):
+        raise BadDump("one span is needed for each level")
     supply, delay, held = [], [], []
-    for dump in dumps:
+    for dump, (begin, end) in zip(dumps, spans):
         time, vring = dump["time"], dump["v(vring)"]
-        tail = time > time[-1] - TAIL
-        found = ringtable.laps(time, dump["v(xcore.tap0)"], vring, after=time[-1] - TAIL)
+        end = min(end, float(time[-1]))
+        begin = max(begin, end - TAIL)
+        tail = (time > begin) & (time <= end)
+        found = ringtable.laps(time, dump["v(xcore.tap0)"], vring, after=begin, before=end)
         supply.append(found[0])
         delay.append(found[1])
         held.append(float(np.trapezoid(vring[tail], time[tail]) / np.ptp(time[tail])))
@@ -46,11 +54,10 @@ def model_codes(folder, fit, gain, offset, low, high, inputs):
     return means
 
 
-def model_error_pct(folders, levels, sensitivity_uv, folder):
-    """Model sensitivity between the end levels, on tables from the transfer runs, against the
-    transistors' sensitivity, in percent."""
-    dumps = [read(Path(run) / "convert.dump", ["v(vring)", "v(xcore.tap0)"]) for run in folders]
-    fit, gain, offset, low, high = run_tables(dumps, list(levels))
+def model_error_pct(dump, spans, levels, sensitivity_uv, folder):
+    """Model sensitivity between the end levels, on tables from the settled span of each level in the
+    transfer run, against the transistors' sensitivity, in percent."""
+    fit, gain, offset, low, high = run_tables([dump] * len(levels), list(levels), spans)
     ends = [min(levels), max(levels)]
     means = model_codes(folder, fit, gain, offset, low, high, ends)
     return error_pct(codes.sensitivity_uv(ends, means), sensitivity_uv)

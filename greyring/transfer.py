@@ -1,45 +1,56 @@
-"""Transfer bench: the convert deck at three input levels and in test mode at two, side by side."""
+"""Transfer bench: the three input levels in normal mode and the two forced levels in test mode, in one run."""
 
-import concurrent.futures
+import collections
 import os
+import re
 import subprocess
 from pathlib import Path
 
 from . import codes, convert
 from .waves import BadDump, analysis_seconds, crossings, report
 
-# name, vsense, vforce, test pin, stop time; the longer test-mode run first
-CASES = [
-    ("test", 0.80, 0.75, 1, 800),
-    ("normal_075", 0.75, 0.80, 0, 420),
-    ("normal_080", 0.80, 0.75, 0, 420),
-    ("normal_085", 0.85, 0.80, 0, 420),
-]
-# In test mode the force pin steps from 0.75 to 0.85 V, upwards because the pass device brings vring up
-# while only the ring's current would take it down. At slow and 0.75 V the divided lap clock changes level
-# every 90 ns or so, three of its edges must fall in each level, and vring takes about 150 ns to settle
-# after the 0.1 V step.
-FORCE_SECOND = 0.85
-FORCE_STEP_NS = 450
-# ngspice runs at a time: all four by default, and one in make check, where the other configurations fill
-# the cores
-WORKERS = int(os.environ.get("TRANSFER_WORKERS", len(CASES)))
+LEVELS = (0.75, 0.80, 0.85)
 PERIOD = 40e-9
 
+# Schedule in ns. The run starts in test mode with both pads at 0.75 V, leaves it with vring already at
+# that level, steps the sense pad through the three levels and returns to test mode with the force pad at
+# 0.85 V, so no test-mode level waits for vring to settle after a step. Each normal level holds six or
+# seven windows, one or two to settle and four counted. The pin events sit 20 ns after a clk edge and
+# each sense step 2 ns after one, so that no sample window holds two levels.
+Schedule = collections.namedtuple("Schedule", "test_low_end test_off sense_steps test_on stop")
+# At ss and 0.75 V the divided lap clock changes level every 95 ns, so its first level needs until 450 ns
+# for three edges. Back in test mode it restarts about 60 ns after the pin and changes level every 52 ns.
+SLOW = Schedule(450, 470, (692, 1012), 1352, 1650)
+# tt and ff change level every 51 ns or less at 0.75 V. The last level still needs four windows to judge
+# settling, and a window is read 100 ns after it opens.
+OTHERS = Schedule(330, 350, (572, 892), 1232, 1492)
 
-def deck(template, root, header, netlist, vsense, vforce, test, stop):
-    """The convert deck with this corner's header and cells, at one level and mode."""
+
+def schedule(header):
+    """The slow process's schedule or the shorter one, from the MOS corner in the run's header."""
+    found = re.findall(r"(?m)^\.lib\s+\S*cornerMOSlv\.lib\s+mos_(\w+)", header)
+    if len(found) != 1:
+        raise BadDump("the header names no single low-voltage MOS corner")
+    return SLOW if found[0] == "ss" else OTHERS
+
+
+def deck(template, root, header, netlist, times=SLOW):
+    """The convert deck with this corner's header and cells, and the transfer schedule."""
     lines = template.splitlines()
     if not lines or lines[-1].strip() != ".end":
         raise BadDump("the convert deck must end with .end")
     body = "\n".join(lines[1:-1])
     body = body.replace('"$ROOT/build/logic.vvp"', '"logic.vvp"').replace("$ROOT", str(root))
-    # In test mode the mux passes the force pin, so vring starts at its level
-    start = vforce if test else vsense
-    settings = [f".param vin = {vsense}", f".param vforce = {vforce}", f".param testmode = {test}",
-                f".param stop_ns = {stop}", f".param vring_initial = {start}", f".param tap_high = {start}"]
-    if test:
-        settings += [f".param vforce_second = {FORCE_SECOND}", f".param vforce_step_ns = {FORCE_STEP_NS}"]
+    low, middle, high = LEVELS
+    settings = [
+        f".param vin = {low}", f".param vin_second = {middle}", f".param vin_step_ns = {times.sense_steps[0]}",
+        f".param vin_third = {high}", f".param vin_third_ns = {times.sense_steps[1]}",
+        f".param vforce = {low}", f".param vforce_second = {high}",
+        f".param vforce_step_ns = {times.sense_steps[0]}",
+        ".param testmode = 1", ".param test_second = 0", f".param test_step_ns = {times.test_off}",
+        ".param test_third = 1", f".param test_third_ns = {times.test_on}",
+        f".param stop_ns = {times.stop}", f".param vring_initial = {low}", f".param tap_high = {low}",
+    ]
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", body, *settings, ".end", ""])
 
 
@@ -66,20 +77,63 @@ def simulate(folder, text):
     return folder
 
 
-def test_frequencies(dump, found, vdd):
-    """The divided lap clock's frequency at each force level, each read once vring has settled there."""
-    time, clock = dump["time"], dump["v(test_clk)"]
-    started = crossings(time, dump["v(start)"], vdd / 2)
+def spans(started, times):
+    """(begin, end) of each normal level and of the two test-mode levels, in seconds."""
+    bounds = [times.test_low_end, *times.sense_steps, times.test_on]
+    normal = [(begin * 1e-9, end * 1e-9) for begin, end in zip(bounds, bounds[1:])]
+    return normal, [(started, times.test_low_end * 1e-9), (times.test_on * 1e-9, float("inf"))]
+
+
+def test_frequency(dump, found, vdd, begin, end):
+    """The divided lap clock's frequency in one test-mode level, read from the opening of the first
+    settled window, since no code is read there."""
+    time = dump["time"]
+    inside = [sample for sample in found if sample.opens > begin and sample.opens + sample.length < end]
+    quiet = codes.settled(time, dump["v(vring)"], inside, convert.SETTLE_BAND).opens
+    return codes.frequency(time, dump["v(test_clk)"], vdd / 2, after=quiet, before=end)
+
+
+def normal_level(dump, found, begin, end):
+    """Figures of one normal-mode level: its last four valid samples once vring has settled, and every
+    settled sample for the bank spacing and the window's vring swing."""
+    quiet, chosen = convert.steady(dump, found, begin, end)
+    calm = [sample for sample in found if sample.valid and quiet.edge <= sample.edge
+            and sample.opens + sample.length < end]
+    return {
+        "code_error": codes.code_error(chosen),
+        "spacing_units": codes.spacing_error(calm),
+        "spacing_bank0_units": codes.spacing_after_bank0(calm),
+        "window_move_mv": codes.window_move(dump["time"], dump["v(vring)"], calm) * 1e3,
+        "mean_code": codes.mean_code(chosen),
+        "settled_from": quiet.opens,
+    }
+
+
+def figures(dump, found, vdd, times=SLOW):
+    started = crossings(dump["time"], dump["v(start)"], vdd / 2)
     if len(started) != 1:
         raise BadDump(f"start rose {len(started)} times")
-    step = FORCE_STEP_NS * 1e-9
-    quiet = []
-    for begin, end in ((started[0], step), (step, float("inf"))):
-        inside = [sample for sample in found if sample.opens > begin and sample.opens + sample.length < end]
-        # from the opening of the first settled window, since no code is read here
-        quiet.append(codes.settled(time, dump["v(vring)"], inside, convert.SETTLE_BAND).opens)
-    return {"low_hz": codes.frequency(time, clock, vdd / 2, after=quiet[0], before=step),
-            "high_hz": codes.frequency(time, clock, vdd / 2, after=quiet[1])}
+    normal_spans, test_spans = spans(float(started[0]), times)
+    normal = [normal_level(dump, found, begin, end) for begin, end in normal_spans]
+    tests = [test_frequency(dump, found, vdd, begin, end) for begin, end in test_spans]
+    means = [level["mean_code"] for level in normal]
+    pairs = [(tests[0], means[0]), (tests[1], means[2])]
+    results = {
+        "code_error": normal[1]["code_error"],
+        "spacing_units": max(level["spacing_units"] for level in normal),
+        "spacing_bank0_units": max(level["spacing_bank0_units"] for level in normal),
+        "window_move_mv": max(level["window_move_mv"] for level in normal),
+        "sensitivity_uv": codes.sensitivity_uv(LEVELS, means),
+        "min_step": codes.min_step(LEVELS, means),
+        "testmode_error_pct": codes.testmode_error_pct(pairs, PERIOD),
+        "code_075": means[0],
+        "code_080": means[1],
+        "code_085": means[2],
+        "test_075_mhz": tests[0] / 1e6,
+        "test_085_mhz": tests[1] / 1e6,
+    }
+    settled = [(level["settled_from"], end) for level, (_, end) in zip(normal, normal_spans)]
+    return results, settled
 
 
 def main():
@@ -90,44 +144,17 @@ def main():
     if not Path("build/logic.vvp").exists():
         raise BadDump("build/logic.vvp is missing: run make logic-build")
     template = (root / "benches/convert.sp").read_text()
+    times = schedule(Path(header).read_text())
+    folder = simulate(out / "levels", deck(template, root, header, netlist, times))
 
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {name: pool.submit(simulate, out / name, deck(template, root, header, netlist, vsense, vforce, test, stop))
-                for name, vsense, vforce, test, stop in CASES}
-        folders = {name: job.result() for name, job in jobs.items()}
+    dump, found = convert.load(folder, vdd)
+    results, settled = figures(dump, found, vdd, times)
+    results["cpu_s"] = analysis_seconds((folder / "run.log").read_text())
 
-    results, cpu = {}, 0.0
-    for name, folder in folders.items():
-        dump, found = convert.load(folder, vdd)
-        cpu += analysis_seconds((folder / "run.log").read_text())
-        if name == "test":
-            results[name] = test_frequencies(dump, found, vdd)
-        else:
-            _, results[name] = convert.figures(dump, found, vdd)
-
-    levels = [0.75, 0.80, 0.85]
-    means = [results[f"normal_{round(level * 100):03d}"]["mean_code"] for level in levels]
-    pairs = [(results["test"]["low_hz"], means[0]), (results["test"]["high_hz"], means[2])]
-    normal = [results[f"normal_{round(level * 100):03d}"] for level in levels]
-    figures = {
-        "code_error": results["normal_080"]["code_error"],
-        "spacing_units": max(run["spacing_units"] for run in normal),
-        "spacing_bank0_units": max(run["spacing_bank0_units"] for run in normal),
-        "window_move_mv": max(run["window_move_mv"] for run in normal),
-        "sensitivity_uv": codes.sensitivity_uv(levels, means),
-        "min_step": codes.min_step(levels, means),
-        "testmode_error_pct": codes.testmode_error_pct(pairs, PERIOD),
-        "code_075": means[0],
-        "code_080": means[1],
-        "code_085": means[2],
-        "test_075_mhz": pairs[0][0] / 1e6,
-        "test_085_mhz": pairs[1][0] / 1e6,
-        "cpu_s": cpu,
-    }
     from . import agreement
-    runs = [folders[f"normal_{round(level * 100):03d}"] for level in levels]
-    figures["model_error_pct"] = agreement.model_error_pct(runs, levels, figures["sensitivity_uv"], out / "agreement")
-    return figures
+    results["model_error_pct"] = agreement.model_error_pct(dump, settled, LEVELS, results["sensitivity_uv"],
+                                                           out / "agreement")
+    return results
 
 
 if __name__ == "__main__":

@@ -196,6 +196,30 @@ def test_model_sensitivity_on_transfer_tables(tmp_path):
     assert agreement.error_pct(found, 2 * sensitivity) > 45
 
 
+def test_transfer_tables_from_the_levels_of_one_run():
+    # one run whose input steps from 0.75 to 0.80 to 0.85 V, vring 2 mV above it, read over each level's span
+    levels = [0.75, 0.80, 0.85]
+    steps = np.array([20e-9, 260e-9, 500e-9, 740e-9])
+
+    def laps(moments):
+        moments = np.asarray(moments, dtype=float)
+        total = np.zeros_like(moments)
+        for level, begin, end in zip(levels, steps, steps[1:]):
+            total += (120e6 + 400e6 * (level - 0.80)) * np.clip(moments - begin, 0, end - begin)
+        return total
+
+    def vring(time):
+        return np.select([time < steps[1], time < steps[2]], [0.752, 0.802], 0.852)
+
+    dump = synthetic.run(frequency=120e6, ramp=0, start=20e-9, stop=740e-9, laps_of=laps, vring=vring)
+    spans = [(begin + 40e-9, end) for begin, end in zip(steps, steps[1:])]
+    fit, gain, offset, low, high = agreement.run_tables([dump] * 3, levels, spans)
+    assert gain == pytest.approx(1, abs=1e-3) and offset == pytest.approx(0.002, abs=1e-3)
+    assert low == pytest.approx(0.752, abs=1e-3) and high == pytest.approx(0.852, abs=1e-3)
+    with pytest.raises(BadDump):
+        agreement.run_tables([dump] * 3, levels, spans[:2])
+
+
 def test_table_goes_on_straight_beyond_the_laps(ramped):
     levels, delays = ringtable.laps(ramped["time"], ramped["v(xcore.tap0)"], ramped["v(vring)"], after=25e-9)
     fit = ringtable.delay_fit(levels, delays)

@@ -596,3 +596,28 @@ which puts a corner at about 74 minutes at fast. Every other run finished, but s
 which doubles every bench's time-out; no deck or figure changed. The clean-clone check of c0d9aa1 on the same
 cores passed, with every configuration passing or open only on its pending rows, but `make check` took 119
 min 56 s with 52,506 CPU-seconds of user time, 1.79 times the 29,330 of the check of bf236c6.
+
+
+## CI over its time limit on the 2.0 GHz cores
+The project's CI run of 31ba738 was stopped at its 7200 s limit while `make check` was printing the main
+configuration's report, as `.ci/run` of c0d9aa1 here had taken 7244 s. The check's CPU time has to come down.
+
+The converter decks sit at their 40 ps step limit almost all the time (17,374 of the 18,598 time points of
+the convert deck at tt), so a longer limit looked like the largest cut. It is not. With the limit at 60 and
+80 ps the convert deck at tt took 1455 and 1561 s against 1548 s at 40 ps (`signoff sim
+signoff/grey_ring.toml convert --corner tt`, three runs side by side), and the figures moved: startup_error
+1.07 and 0.83 codes against 0.53, spacing_units 0.028 and 0.053 against 0.033. ngspice's own count over
+150 ns of the same deck gave 3.5 Newton iterations a time point and 92% of the time in the device loads.
+Looser vntol and abstol, gear integration and a lower itl4 each took under 5% off. The limit stays at 40 ps,
+so the cut has to come from fewer simulated nanoseconds.
+
+The loop bench with gmin stepping switched off (`gminsteps=0`) read the same figures at tt and fast in the
+same time as before, and at slow its operating points failed with source stepping alone, so the option was
+not kept.
+
+The transfer bench ran four decks a corner, one after another in the check: test mode for 800 ns and the
+three input levels for 420 ns each, 2060 ns in all, and each deck spent about 290 ns before its first
+counted sample. It now runs once a corner. The run starts in test mode at 0.75 V, leaves test mode with
+vring already at that level, steps the sense pad to 0.80 and 0.85 V and returns to test mode with the force
+pad at 0.85 V, so neither test-mode level waits for vring after a step. At ss the first test-mode level
+needs 450 ns for three edges of the divided lap clock, and at tt and ff 330 ns.

@@ -114,10 +114,11 @@ is ngspice (the ring and chain decks, run side by side) and the rest is Icarus.
 
 ## Agreement with the transistors
 
-The transfer bench runs the whole converter on transistors at 0.75, 0.80 and 0.85 V. It must not rerun the
-model bench's simulations, so `greyring.agreement` builds the model from those three runs alone: the unit
-delay against vring from every lap of tap 0 in the last 200 ns of each run, and vring against the input as
-a straight line through the three runs' mean vring. The model then runs at 0.75 and 0.85 V with a static
+The transfer bench runs the whole converter on transistors at 0.75, 0.80 and 0.85 V, one level after
+another in a single run. It must not rerun the model bench's simulations, so `greyring.agreement` builds the
+model from those three levels alone: the unit delay against vring from every lap of tap 0 once vring has
+settled in each level (at most its last 200 ns), and vring against the input as a straight line through the
+three levels' mean vring. The model then runs at 0.75 and 0.85 V with a static
 buffer and no mismatch, noise or jitter, and `transfer.model_error_pct` is the model's sensitivity against
 the transistors', in percent (the specification allows 3%).
 
