@@ -92,12 +92,12 @@ model-sndr: build/logic.vvp layout
 test:
 	python3 -m pytest -q tests
 
-# The sign-off runs add to about 29,000 CPU-seconds in the check (52,500 on 2.0 GHz cores), so the
+# The sign-off runs add to about 45,000 CPU-seconds on 2.0 GHz cores (the check of 92180d2), so the
 # configurations share the eight cores with few runs waiting. The main configuration takes six runs at a
-# time and the transfer bench one deck at a time, the sequences two, and the ring and chain configurations
-# start when the sequences end, where the main configuration's planted faults leave cores free. None is niced, because a niced
-# configuration ran its long decks into their time-outs. Old status files are removed first, so that a
-# configuration that never ran fails the check.
+# time, the sequences two, and the ring and chain configurations start when the sequences end, where the
+# main configuration's planted faults leave cores free. None is niced, because a niced configuration ran
+# its long decks into their time-outs. Old status files are removed first, so that a configuration that
+# never ran fails the check.
 check: build/logic.vvp layout
 	@start=$$(date +%s); \
 	rm -f build/pytest.status build/sequences_signoff.status build/ring_signoff.status build/edge_chain_signoff.status; \

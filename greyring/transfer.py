@@ -14,9 +14,10 @@ PERIOD = 40e-9
 
 # Schedule in ns. The run starts in test mode with both pads at 0.75 V, leaves it with vring already at
 # that level, steps the sense pad through the three levels and returns to test mode with the force pad at
-# 0.85 V, so no test-mode level waits for vring to settle after a step. Each normal level holds six or
-# seven windows, one or two to settle and four counted. The pin events sit 20 ns after a clk edge and
-# each sense step 2 ns after one, so that no sample window holds two levels.
+# 0.85 V, so no test-mode level waits for vring to settle after a step. The 0.75 V level holds six windows
+# and the two stepped levels seven, since after a 50 mV step vring needs three windows at ss (two at tt and
+# ff) before the four counted ones. The pin events sit 20 ns after a clk edge and each sense step 2 ns
+# after one, so that no sample window holds two levels.
 Schedule = collections.namedtuple("Schedule", "test_low_end test_off sense_steps test_on stop")
 # At ss and 0.75 V the divided lap clock changes level every 95 ns, so its first level needs until 450 ns
 # for three edges. Back in test mode it restarts about 60 ns after the pin and changes level every 52 ns.

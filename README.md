@@ -28,24 +28,24 @@ and brings the lap clock, divided by 8, out to a pin that a frequency counter ca
 The ring and the edge-shift chain are drawn (`make layout`), and every transistor bench simulates their
 extracted netlists, with the input mux, ring buffer and level shifters as schematics. The model rows come
 from the real-number model, whose tables the model bench simulates at the same corner. Every figure below
-comes from the sign-off runs in `make check` of the clean-clone check of commit c0d9aa1 (`.ci/run`); the
+comes from the sign-off runs in `make check` of the clean-clone check of commit 92180d2 (`.ci/run`); the
 datasheet (doc/datasheet.md) holds those runs' whole table. Rows that are not met stand in
 `signoff/pending` with their figure and reason.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Code against the ring's own count, 0.80 V (convert, transfer) | at most 2 codes | 0.216, 0.009 | 0.024 | 0.219 | met, extracted |
-| Sensitivity, 0.75 to 0.85 V (transfer) | at most 350 uV/LSB | 246.9 | 292.2 | 237.8 | met, extracted; stretch 200 missed |
-| Smaller rise of the mean code (transfer) | at least 1 code | 197.5 | 164.5 | 209.8 | met, extracted |
+| Code against the ring's own count, 0.80 V (convert, transfer) | at most 2 codes | 0.216, 0.150 | 0.215 | 0.093 | met, extracted |
+| Sensitivity, 0.75 to 0.85 V (transfer) | at most 350 uV/LSB | 246.6 | 292.2 | 237.8 | met, extracted; stretch 200 missed |
+| Smaller rise of the mean code (transfer) | at least 1 code | 197.3 | 164.8 | 209.3 | met, extracted |
 | Ring frequency at 0.85 V (ring) | at most 500 MHz | 119.2 | 78.8 | 175.1 | met, extracted |
 | Loop phase margin, running / stopped ring (loop) | at least 50 deg | 69.5 / 83.7 | 71.1 / 81.8 | 68.2 / 87.5 | met, extracted ring |
 | Loop crossover, running ring (loop) | at least 10 MHz | 11.9 | 11.4 | 11.8 | met |
 | Code shift for vdd 1.08 to 1.32 V, input-referred (supply) | at most 5 mV | 1.93 | 1.57 | 3.07 | met, extracted |
-| Test mode prediction (transfer) | at most 1% | 0.11 | 0.26 | 0.02 | met, extracted |
+| Test mode prediction (transfer) | at most 1% | 0.15 | 0.32 | 0.03 | met, extracted |
 | SNDR, 20 mVpp 250 kHz tone, 1 MHz band (model) | at least 42 dB | 44.4 | 45.7 | 43.5 | met, model; stretch 48 missed |
-| Model against transistor sensitivity (transfer) | at most 3% | 0.22 | 0.16 | 0.01 | met |
+| Model against transistor sensitivity (transfer) | at most 3% | 0.05 | 0.31 | 0.04 | met |
 | Edge spacing, 20 mismatch samples, quarters at the banks' mean (mc) | at most 0.125 unit | 0.179 | | | pending, extracted chain (sample 8; 19 of 20 within 0.123) |
-| Bank spacing in the whole converter, quarters at the banks' mean (transfer) | at most 0.125 unit | 0.026 | 0.100 | 0.101 | met, extracted |
+| Bank spacing in the whole converter, quarters at the banks' mean (transfer) | at most 0.125 unit | 0.039 | 0.093 | 0.088 | met, extracted |
 | Single samples after start, twelve (convert) | at most 1 code | 0.53 | 1.06 | | tt met, slow pending, extracted |
 | Power-up with reset held (startup) | at most 2 codes | | 0.13 | 1.41 | met, extracted |
 | Reset 40 ns into the supply ramp (startup_early) | at most 2 codes | | | 1.15 | met, extracted |
@@ -81,31 +81,32 @@ Two commands set up and check a fresh machine:
 | `make corners` | transfer, ring, words, loop and supply at slow, tt and fast | about 1.5 h on 3 cores |
 | `make mc` | 20 mismatch samples of the ring, chain and ck shifters on the real buffer | about 4 min on 8 cores |
 | `make loop-step` | the loop's 2 mV input step with the ring running against the loop bench's .ac at slow, tt and fast, and both on a copy without the decap (doc/loop_step.md) | about 27 min on 2 cores |
-| `make testmode` | the transfer bench, which holds the forced-pin run stepped from 0.75 to 0.85 V | about 16 min on 4 cores |
+| `make testmode` | the transfer bench at tt, whose one run holds the forced-pin levels at 0.75 and 0.85 V beside the three sense levels | about 55 min on the 2.0 GHz cores (3230 CPU-seconds in the 92180d2 check) |
 | `make layout`, `make lvs`, `make pex` | draw the ring and the chain, match and extract them | under a minute |
 | `make model-sndr` | the model bench at the fast corner | about 5 min |
 | `make logic` | the Icarus bench and reset test of the logic around the model | about 1 min |
 | `make flow` | the stock OpenROAD flow of the logic, and `benches/routed_loads.cir` | about 6 min |
 | `make datasheet` | doc/datasheet.md and its plots from the last `make check` | seconds |
 | `make crossings` | loop, words and nominal mc at six crossings of benches/crossings.toml | about 1 h |
-| `make check` | pytest beside `signoff run` on signoff/grey_ring.toml and signoff/sequences.toml, then signoff/ring.toml and signoff/edge_chain.toml | about 66 min on 8 cores there and 120 min on the 2.0 GHz cores of the c0d9aa1 check, over the 60 allowed (see below) |
+| `make check` | pytest beside `signoff run` on signoff/grey_ring.toml and signoff/sequences.toml, then signoff/ring.toml and signoff/edge_chain.toml | about 66 min on 8 cores there and 101 min on the 2.0 GHz cores of the 92180d2 check, over the 60 allowed (see below) |
 
-The times above were measured on the machine of the bf236c6 check; on the 2.0 GHz Xeon cores of the
-clean-clone check of c0d9aa1 the check used 1.79 times its CPU time. CPU time of one run on the first
-machine, from `signoff sim` runs of the present netlists with few other runs beside them: a converter deck
-takes about 1.2 s a nanosecond (convert 720 ns in 860 s at tt, transfer four decks of 420 to 800 ns, supply 940 ns, startup 940 ns, startup_early 780 ns, reset_phases 1500 ns, power
-400 ns), one mismatch sample about 80 s, a words run 60 to 150 s, the ring bench 160 to 260 s, the loop bench
-170 s at tt and 360 s at slow (its operating points need source stepping there), the model bench 310 to 380 s
-on two threads, the logic bench about 70 s and the flow about 6 min on 4 threads.
+The times above were measured on the machine of the bf236c6 check unless a row names the 2.0 GHz Xeon
+cores. On those cores, in the clean-clone check of 92180d2 with eight runs in flight, a converter deck takes
+about 2.2 s a nanosecond: convert 720 ns in 1544 s at tt, the transfer run (1650 ns at ss, 1492 ns at tt and
+ff) in 3159 to 3756 s, supply 940 ns in 1895 to 2214 s, startup 940 ns in 1669 to 2001 s, startup_early
+780 ns in 1938 s, reset_phases 1500 ns in 2872 s and power 400 ns in 819 s. One mismatch sample takes about
+190 s, a words run 170 to 235 s, the ring bench 323 to 499 s, the loop bench 339 s at tt and 770 s at slow
+(its operating points need source stepping there), the model bench 440 to 484 s on two threads, the logic
+bench about 140 s and the flow about 12 min on 4 threads.
 
-These runs add to about 26,000 CPU-seconds when each runs alone and about 29,000 in the check, so `make check`
-keeps the runs in flight near the core count and starts the longest first. The main configuration runs six
-at a time with the transfer bench's decks one after another, signoff/sequences.toml runs two at a time
-beside it, and signoff/ring.toml and signoff/edge_chain.toml follow the sequences, while the main
-configuration's planted faults leave cores free. The clean-clone check of bf236c6 kept the load at 8 and
-took 65 min 39 s in `make check` with 29,330 CPU-seconds; that of c0d9aa1, on 2.0 GHz cores and with every
-time-out doubled (`patience = 2`), took 119 min 56 s with 52,506 CPU-seconds. Both are over the 60 minutes
-allowed, which stands in `signoff/pending` as ci_time. doc/failures.md has the history and the next changes.
+`make check` keeps the runs in flight near the core count and starts the longest first. The main
+configuration runs six at a time, signoff/sequences.toml runs two at a time beside it, and
+signoff/ring.toml and signoff/edge_chain.toml follow the sequences, while the main configuration's planted
+faults leave cores free. The clean-clone check of bf236c6 took 65 min 39 s in `make check` with 29,330
+CPU-seconds. On the 2.0 GHz cores, with every time-out doubled (`patience = 2`), that of c0d9aa1 took 119 min
+56 s with 52,506 CPU-seconds, and that of 92180d2, with the transfer bench in one run a corner, 100 min 33 s
+with 44,959. All are over the 60 minutes allowed, which stands in `signoff/pending` as ci_time.
+doc/failures.md has the history and the next changes.
 
 The project needs `signoff`, the sign-off command installed on the design machine, besides ngspice with
 XSPICE, Icarus Verilog, Yosys with its built-in slang reader, OpenROAD with OpenSTA and the OpenROAD flow

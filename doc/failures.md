@@ -621,3 +621,21 @@ counted sample. It now runs once a corner. The run starts in test mode at 0.75 V
 vring already at that level, steps the sense pad to 0.80 and 0.85 V and returns to test mode with the force
 pad at 0.85 V, so neither test-mode level waits for vring after a step. At ss the first test-mode level
 needs 450 ns for three edges of the divided lap clock, and at tt and ff 330 ns.
+
+The single run (`signoff sim signoff/grey_ring.toml transfer --corner CORNER`, with six other runs beside
+it) took 3394 s of CPU at slow, 3415 s at tt and 3879 s at fast, against 4172, 4625 and 5031 s for the
+four decks in the check of c0d9aa1. The sensitivity read 292.18 uV/LSB at slow as before, and 246.76 and
+237.95 at tt and fast against 246.91 and 237.81. The test-mode prediction read 0.32% at slow against 0.26%,
+because the 0.85 V test-mode level no longer follows a force step, and the bank spacing 0.093 and 0.087 unit
+at slow and fast against 0.100 and 0.101. At slow the 0.80 and 0.85 V levels first settle in their fourth
+window (851 and 1171 ns), which leaves exactly the four counted windows. A schedule with one window less in
+each level (1530 ns at ss and 1372 ns at tt and ff) read only three settled samples at slow and was not kept.
+
+The clean-clone check of 92180d2 passed, with every configuration passing or open only on its pending rows.
+`make check` took 100 min 33 s and `.ci/run` 6072 s, with 44,959 CPU-seconds of user time against 52,506 in
+the check of c0d9aa1. The three transfer runs took 3159 to 3756 s, and the main configuration's runs ended
+at 5125 s, after which its planted faults took 906 s. Only the transfer rows moved: the sensitivity read
+246.61, 292.18 and 237.81 uV/LSB at tt, slow and fast, the test-mode prediction 0.32% at worst and the
+model agreement 0.31% at slow against 0.16% before.
+That is still over the 60 minutes on 8 cores, so ci_time stays in `signoff/pending`. The converter decks
+still take about two thirds of the CPU time, and each spends about 290 ns before its first counted sample.

@@ -122,9 +122,9 @@ three levels' mean vring. The model then runs at 0.75 and 0.85 V with a static
 buffer and no mismatch, noise or jitter, and `transfer.model_error_pct` is the model's sensitivity against
 the transistors', in percent (the specification allows 3%).
 
-In the clean-clone check of commit d53e1e5 the transfer bench read model_error_pct = 0.09% at tt, 0.16% at
-slow and 0.01% at fast, against transistor sensitivities of 245.9, 291.1 and 237.2 uV/LSB. The model
-bench's own tables give 245.7, 284.0 and 238.3 uV/LSB over its eleven levels at the same corners.
+In the clean-clone check of commit 92180d2 the transfer bench read model_error_pct = 0.05% at tt, 0.31% at
+slow and 0.04% at fast, against transistor sensitivities of 246.6, 292.2 and 237.8 uV/LSB. The model
+bench's own tables give 245.9, 284.2 and 238.6 uV/LSB over its eleven levels at the same corners.
 
 ## Planted fault
 
