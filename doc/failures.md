@@ -607,9 +607,10 @@ the convert deck at tt), so a longer limit looked like the largest cut. It is no
 80 ps the convert deck at tt took 1455 and 1561 s against 1548 s at 40 ps (`signoff sim
 signoff/grey_ring.toml convert --corner tt`, three runs side by side), and the figures moved: startup_error
 1.07 and 0.83 codes against 0.53, spacing_units 0.028 and 0.053 against 0.033. ngspice's own count over
-150 ns of the same deck gave 3.5 Newton iterations a time point and 92% of the time in the device loads.
-Looser vntol and abstol, gear integration and a lower itl4 each took under 5% off. The limit stays at 40 ps,
-so the cut has to come from fewer simulated nanoseconds.
+150 ns of the same deck (ngspice run by hand with `rusage all`) gave 3.5 Newton iterations a time point and
+92% of the time in the device loads. Looser vntol and abstol took 5% off and a lower itl4 2%, and gear
+integration ran 2% slower. The limit stays at 40 ps, so the cut has to come from fewer simulated
+nanoseconds.
 
 The loop bench with gmin stepping switched off (`gminsteps=0`) read the same figures at tt and fast in the
 same time as before, and at slow its operating points failed with source stepping alone, so the option was
@@ -623,11 +624,11 @@ pad at 0.85 V, so neither test-mode level waits for vring after a step. At ss th
 needs 450 ns for three edges of the divided lap clock, and at tt and ff 330 ns.
 
 The single run (`signoff sim signoff/grey_ring.toml transfer --corner CORNER`, with six other runs beside
-it) took 3394 s of CPU at slow, 3415 s at tt and 3879 s at fast, against 4172, 4625 and 5031 s for the
+it, and the test pin's schedule still in a source of its own rather than in its B source) took 3394 s of CPU at slow, 3415 s at tt and 3879 s at fast, against 4172, 4625 and 5031 s for the
 four decks in the check of c0d9aa1. The sensitivity read 292.18 uV/LSB at slow as before, and 246.76 and
 237.95 at tt and fast against 246.91 and 237.81. The test-mode prediction read 0.32% at slow against 0.26%,
-because the 0.85 V test-mode level no longer follows a force step, and the bank spacing 0.093 and 0.087 unit
-at slow and fast against 0.100 and 0.101. At slow the 0.80 and 0.85 V levels first settle in their fourth
+with the 0.85 V test-mode frequency at 9.584 MHz against 9.600 when it followed a force step, and the bank
+spacing 0.093 and 0.087 unit at slow and fast against 0.100 and 0.101. At slow the 0.80 and 0.85 V levels first settle in their fourth
 window (851 and 1171 ns), which leaves exactly the four counted windows. A schedule with one window less in
 each level (1530 ns at ss and 1372 ns at tt and ff) read only three settled samples at slow and was not kept.
 
