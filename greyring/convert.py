@@ -38,21 +38,31 @@ def steady(dump, found, begin, end=float("inf")):
     return quiet, codes.counted(inside, COUNTED, after=quiet.edge)
 
 
+def level_figures(dump, found, begin, end=float("inf")):
+    """Figures of the samples between two times: code_error and the mean code over the last counted
+    samples once vring has settled, and the bank spacing and vring's swing over every settled sample."""
+    quiet, chosen = steady(dump, found, begin, end)
+    calm = [sample for sample in found if sample.valid and sample.edge >= quiet.edge
+            and sample.opens + sample.length < end]
+    return quiet, {
+        "code_error": codes.code_error(chosen),
+        "spacing_units": codes.spacing_error(calm),
+        "spacing_bank0_units": codes.spacing_after_bank0(calm),
+        "window_move_mv": codes.window_move(dump["time"], dump["v(vring)"], calm) * 1e3,
+        "mean_code": codes.mean_code(chosen),
+    }
+
+
 def figures(dump, found, vdd):
     """code_error over the last counted samples after vring settled, the start-up figures, and the
     time from which vring had settled."""
     started = crossings(dump["time"], dump["v(start)"], vdd / 2)
     if len(started) != 1:
         raise BadDump(f"start rose {len(started)} times")
-    quiet, chosen = steady(dump, found, started[0])
+    quiet, results = level_figures(dump, found, started[0])
     first = [sample for sample in found if sample.opens > started[0] and sample.valid][:STARTUP]
-    calm = [sample for sample in found if sample.valid and sample.edge >= quiet.edge]
     return quiet.edge, {
-        "code_error": codes.code_error(chosen),
-        "spacing_units": codes.spacing_error(calm),
-        "spacing_bank0_units": codes.spacing_after_bank0(calm),
-        "window_move_mv": codes.window_move(dump["time"], dump["v(vring)"], calm) * 1e3,
-        "mean_code": codes.mean_code(chosen),
+        **results,
         "settle_ns": (quiet.opens - started[0]) * 1e9,
         "startup_error": codes.worst_sample_error(first),
         "startup_samples": len(first),

@@ -14,10 +14,10 @@ PERIOD = 40e-9
 
 # Schedule in ns. The run starts in test mode with both pads at 0.75 V, leaves it with vring already at
 # that level, steps the sense pad through the three levels and returns to test mode with the force pad at
-# 0.85 V, so no test-mode level waits for vring to settle after a step. The 0.75 V level holds six windows
-# and the two stepped levels seven, since after a 50 mV step vring needs three windows at ss (two at tt and
-# ff) before the four counted ones. The pin events sit 20 ns after a clk edge and each sense step 2 ns
-# after one, so that no sample window holds two levels.
+# 0.85 V, so no test-mode level waits for vring to settle after a step. Each level is read only from the
+# windows that open after its own pin event or step and close before the next, so no read window holds two
+# levels or both modes. The 0.75 V level then holds five windows and the two stepped levels seven, since
+# after a 50 mV step vring needs three windows at ss (two at tt and ff) before the four counted ones.
 Schedule = collections.namedtuple("Schedule", "test_low_end test_off sense_steps test_on stop")
 # At ss and 0.75 V the divided lap clock changes level every 95 ns, so its first level needs until 450 ns
 # for three edges. Back in test mode it restarts about 60 ns after the pin and changes level every 52 ns.
@@ -80,7 +80,7 @@ def simulate(folder, text):
 
 def spans(started, times):
     """(begin, end) of each normal level and of the two test-mode levels, in seconds."""
-    bounds = [times.test_low_end, *times.sense_steps, times.test_on]
+    bounds = [times.test_off, *times.sense_steps, times.test_on]
     normal = [(begin * 1e-9, end * 1e-9) for begin, end in zip(bounds, bounds[1:])]
     return normal, [(started, times.test_low_end * 1e-9), (times.test_on * 1e-9, float("inf"))]
 
@@ -94,28 +94,13 @@ def test_frequency(dump, found, vdd, begin, end):
     return codes.frequency(time, dump["v(test_clk)"], vdd / 2, after=quiet, before=end)
 
 
-def normal_level(dump, found, begin, end):
-    """Figures of one normal-mode level: its last four valid samples once vring has settled, and every
-    settled sample for the bank spacing and the window's vring swing."""
-    quiet, chosen = convert.steady(dump, found, begin, end)
-    calm = [sample for sample in found if sample.valid and quiet.edge <= sample.edge
-            and sample.opens + sample.length < end]
-    return {
-        "code_error": codes.code_error(chosen),
-        "spacing_units": codes.spacing_error(calm),
-        "spacing_bank0_units": codes.spacing_after_bank0(calm),
-        "window_move_mv": codes.window_move(dump["time"], dump["v(vring)"], calm) * 1e3,
-        "mean_code": codes.mean_code(chosen),
-        "settled_from": quiet.opens,
-    }
-
-
 def figures(dump, found, vdd, times=SLOW):
     started = crossings(dump["time"], dump["v(start)"], vdd / 2)
     if len(started) != 1:
         raise BadDump(f"start rose {len(started)} times")
     normal_spans, test_spans = spans(float(started[0]), times)
-    normal = [normal_level(dump, found, begin, end) for begin, end in normal_spans]
+    levels = [convert.level_figures(dump, found, begin, end) for begin, end in normal_spans]
+    normal = [level for _, level in levels]
     tests = [test_frequency(dump, found, vdd, begin, end) for begin, end in test_spans]
     means = [level["mean_code"] for level in normal]
     pairs = [(tests[0], means[0]), (tests[1], means[2])]
@@ -133,7 +118,7 @@ def figures(dump, found, vdd, times=SLOW):
         "test_075_mhz": tests[0] / 1e6,
         "test_085_mhz": tests[1] / 1e6,
     }
-    settled = [(level["settled_from"], end) for level, (_, end) in zip(normal, normal_spans)]
+    settled = [(quiet.opens, end) for (quiet, _), (_, end) in zip(levels, normal_spans)]
     return results, settled
 
 

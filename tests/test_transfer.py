@@ -52,8 +52,8 @@ def stepped_run(frequencies):
     import numpy as np
     import synthetic
 
-    times = transfer.Schedule(330, 350, (492, 732), 972, 1300)
-    bounds = np.array([50, 492, 732]) * 1e-9
+    times = transfer.Schedule(330, 350, (572, 812), 1052, 1380)
+    bounds = np.array([50, 572, 812]) * 1e-9
     low, middle, high = frequencies
 
     def laps(moments):
@@ -78,7 +78,9 @@ def test_levels_and_test_mode_read_from_one_run():
     assert results["test_085_mhz"] == pytest.approx(140 / 8, rel=2e-3)
     assert results["testmode_error_pct"] < 0.2
     assert results["code_error"] < 0.5
-    assert [end for _, end in settled] == pytest.approx([492e-9, 732e-9, 972e-9])
+    assert [end for _, end in settled] == pytest.approx([572e-9, 812e-9, 1052e-9])
+    # no read window of the 0.75 V level holds the test pin's fall
+    assert settled[0][0] > times.test_off * 1e-9
 
 
 def test_swapped_levels_read_as_a_falling_code():

@@ -599,7 +599,7 @@ min 56 s with 52,506 CPU-seconds of user time, 1.79 times the 29,330 of the chec
 
 
 ## CI over its time limit on the 2.0 GHz cores
-The project's CI run of 31ba738 was stopped at its 7200 s limit while `make check` was printing the main
+The project's CI run of the submission at 9eea5e7 was stopped at its 7200 s limit while `make check` was printing the main
 configuration's report, as `.ci/run` of c0d9aa1 here had taken 7244 s. The check's CPU time has to come down.
 
 The converter decks sit at their 40 ps step limit almost all the time (17,374 of the 18,598 time points of
@@ -620,7 +620,9 @@ The transfer bench ran four decks a corner, one after another in the check: test
 three input levels for 420 ns each, 2060 ns in all, and each deck spent about 290 ns before its first
 counted sample. It now runs once a corner. The run starts in test mode at 0.75 V, leaves test mode with
 vring already at that level, steps the sense pad to 0.80 and 0.85 V and returns to test mode with the force
-pad at 0.85 V, so neither test-mode level waits for vring after a step. At ss the first test-mode level
+pad at 0.85 V, so neither test-mode level waits for vring after a step. Each level is read only from the
+windows between its own pin event or step and the next; re-reading the dumps of the check of 92180d2 with
+the 0.75 V level starting at the test pin's fall rather than 20 ns before it gave the same figures. At ss the first test-mode level
 needs 450 ns for three edges of the divided lap clock, and at tt and ff 330 ns.
 
 The single run (`signoff sim signoff/grey_ring.toml transfer --corner CORNER`, with six other runs beside
