@@ -390,7 +390,7 @@ any case that the converter makes.
        data was not simulated before the window either.
      - None. The window is not in the RTL.
 
-A reading of the datasheet against the runs behind it found one fault.
+Two readings of the datasheet against the runs behind it found two faults.
 
 .. list-table::
    :header-rows: 1
@@ -406,4 +406,9 @@ A reading of the datasheet against the runs behind it found one fault.
        in the first valid codes.
      - minor
      - Template says what ran, and warns.
+     - greyring/datasheet.py.
+   * - DS2
+     - Results text put the power row's logic half on the routed logic; it is pre-route OpenSTA (0.811 mW).
+     - minor
+     - Text gives its basis and the routed 1.168 mW.
      - greyring/datasheet.py.
