@@ -410,5 +410,5 @@ Two readings of the datasheet against the runs behind it found two faults.
    * - DS2
      - Results text put the power row's logic half on the routed logic; it is pre-route OpenSTA (0.811 mW).
      - minor
-     - Text gives its basis and the routed 1.168 mW.
+     - Text gives its basis; the routed figure is read from the run's flow.
      - greyring/datasheet.py.

@@ -108,6 +108,14 @@ def spectrum_plot(spec):
     plt.close()
 
 
+def routed_power(spec):
+    """The routed logic's power from the run's flow command, and that figure with the power bench's analog
+    half, in mW: the power row itself takes its logic half from OpenSTA before routing."""
+    routed = figures_of(spec / "flow" / "tt" / "command.log")["logic_mw"]
+    analog = figures_of(spec / "power" / "tt" / "run.log")["analog_mw"]
+    return routed, analog + routed
+
+
 def commit():
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if done.returncode != 0:
@@ -115,10 +123,12 @@ def commit():
     return done.stdout.strip()
 
 
-def write(run, rows, spacing):
+def write(run, rows, spacing, power):
     worst, count, missing = spacing
     samples = f"{count} samples" + (f"; sample {', '.join(missing)} gave no value" if missing else "")
-    text = TEMPLATE.format(run=run, commit=commit(), results="\n".join(rows), spacing=worst, samples=samples)
+    routed, routed_row = power
+    text = TEMPLATE.format(run=run, commit=commit(), results="\n".join(rows), spacing=worst, samples=samples,
+                           routed=routed, routed_row=routed_row)
     (DOC / "datasheet.md").write_text(text)
 
 
@@ -131,7 +141,7 @@ def main(argv):
         transfer_plot(spec)
         worst = spacing_plot(spec)
         spectrum_plot(spec)
-        write(run, rows, worst)
+        write(run, rows, worst, routed_power(spec))
     except (BadDump, OSError, KeyError) as error:
         raise SystemExit(f"datasheet: {error}")
     print("wrote doc/datasheet.md")
@@ -178,11 +188,12 @@ Every figure below comes from the sign-off run named at the top, as its own tabl
 column is the sign-off tool's, which writes "on the schematic" on every transistor and model row. The
 transistor rows ran on the extracted ring and edge chain with the input mux, ring buffer and level shifters
 as schematics, and the rows marked model ran on the model. The Icarus rows ran the RTL against the model's
-ring and edge chain, and the slack, routing and lap word rows come from the routed logic of the stock
-flow. The logic part of the power row comes from OpenSTA on the synthesised netlist, before routing. The
-routed logic of the stock flow reads 1.168 mW at the same activity (doc/flow.md, "Power"), which would
-make the row about 1.67 mW. The model's noise and jitter are estimates from .noise, because ngspice has no
-periodic noise analysis. Rows that are not met stand in the project's pending list with their reason.
+ring and edge chain, and the slack, routing and lap word rows come from the routed logic of the stock flow.
+The logic part of the power row comes from OpenSTA on the synthesised netlist, before routing. The routed
+logic reads {routed:.3f} mW at the same activity in the same run's flow (doc/flow.md, "Power"), which would
+make the row about {routed_row:.2f} mW. The model's noise and jitter are estimates from .noise, because
+ngspice has no periodic noise analysis. Rows that are not met stand in the project's pending list with
+their reason.
 
 {results}
 

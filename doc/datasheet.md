@@ -39,11 +39,12 @@ Every figure below comes from the sign-off run named at the top, as its own tabl
 column is the sign-off tool's, which writes "on the schematic" on every transistor and model row. The
 transistor rows ran on the extracted ring and edge chain with the input mux, ring buffer and level shifters
 as schematics, and the rows marked model ran on the model. The Icarus rows ran the RTL against the model's
-ring and edge chain, and the slack, routing and lap word rows come from the routed logic of the stock
-flow. The logic part of the power row comes from OpenSTA on the synthesised netlist, before routing. The
-routed logic of the stock flow reads 1.168 mW at the same activity (doc/flow.md, "Power"), which would
-make the row about 1.67 mW. The model's noise and jitter are estimates from .noise, because ngspice has no
-periodic noise analysis. Rows that are not met stand in the project's pending list with their reason.
+ring and edge chain, and the slack, routing and lap word rows come from the routed logic of the stock flow.
+The logic part of the power row comes from OpenSTA on the synthesised netlist, before routing. The routed
+logic reads 1.168 mW at the same activity in the same run's flow (doc/flow.md, "Power"), which would
+make the row about 1.67 mW. The model's noise and jitter are estimates from .noise, because
+ngspice has no periodic noise analysis. Rows that are not met stand in the project's pending list with
+their reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -599,16 +599,17 @@ min 56 s with 52,506 CPU-seconds of user time, 1.79 times the 29,330 of the chec
 
 
 ## CI over its time limit on the 2.0 GHz cores
-The project's CI run of the submission at 9eea5e7 was stopped at its 7200 s limit while `make check` was printing the main
-configuration's report, as `.ci/run` of c0d9aa1 here had taken 7244 s. The check's CPU time has to come down.
+The project's CI run of the submission at 9eea5e7 was stopped at its 7200 s limit while `make check` was
+printing the main configuration's report, as `.ci/run` of c0d9aa1 here had taken 7244 s. The check's CPU
+time has to come down.
 
 The converter decks sit at their 40 ps step limit almost all the time (17,374 of the 18,598 time points of
 the convert deck at tt), so a longer limit looked like the largest cut. It is not. With the limit at 60 and
 80 ps the convert deck at tt took 1455 and 1561 s against 1548 s at 40 ps (`signoff sim
 signoff/grey_ring.toml convert --corner tt`, three runs side by side), and the figures moved: startup_error
 1.07 and 0.83 codes against 0.53, spacing_units 0.028 and 0.053 against 0.033. ngspice's own count over
-150 ns of the same deck (ngspice run by hand with `rusage all`) gave 3.5 Newton iterations a time point and
-92% of the time in the device loads. Looser vntol and abstol took 5% off and a lower itl4 2%, and gear
+150 ns of the same deck (ngspice run by hand with `rusage all`) gave 3.5 Newton iterations a time point and 92%
+of the time in the device loads. Looser vntol and abstol took 5% off and a lower itl4 2%, and gear
 integration ran 2% slower. The limit stays at 40 ps, so the cut has to come from fewer simulated
 nanoseconds.
 
@@ -622,23 +623,25 @@ counted sample. It now runs once a corner. The run starts in test mode at 0.75 V
 vring already at that level, steps the sense pad to 0.80 and 0.85 V and returns to test mode with the force
 pad at 0.85 V, so neither test-mode level waits for vring after a step. Each level is read only from the
 windows between its own pin event or step and the next; re-reading the dumps of the check of 92180d2 with
-the 0.75 V level starting at the test pin's fall rather than 20 ns before it gave the same figures. At ss the first test-mode level
-needs 450 ns for three edges of the divided lap clock, and at tt and ff 330 ns.
+the 0.75 V level starting at the test pin's fall rather than 20 ns before it gave the same figures. At ss
+the first test-mode level needs 450 ns for three edges of the divided lap clock, and at tt and ff 330 ns.
 
 The single run (`signoff sim signoff/grey_ring.toml transfer --corner CORNER`, with six other runs beside
-it, and the test pin's schedule still in a source of its own rather than in its B source) took 3394 s of CPU at slow, 3415 s at tt and 3879 s at fast, against 4172, 4625 and 5031 s for the
-four decks in the check of c0d9aa1. The sensitivity read 292.18 uV/LSB at slow as before, and 246.76 and
-237.95 at tt and fast against 246.91 and 237.81. The test-mode prediction read 0.32% at slow against 0.26%,
-with the 0.85 V test-mode frequency at 9.584 MHz against 9.600 when it followed a force step, and the bank
-spacing 0.093 and 0.087 unit at slow and fast against 0.100 and 0.101. At slow the 0.80 and 0.85 V levels first settle in their fourth
-window (851 and 1171 ns), which leaves exactly the four counted windows. A schedule with one window less in
-each level (1530 ns at ss and 1372 ns at tt and ff) read only three settled samples at slow and was not kept.
+it, and the test pin's schedule still in a source of its own rather than in its B source) took 3394 s of
+CPU at slow, 3415 s at tt and 3879 s at fast, against 4172, 4625 and 5031 s for the four decks in the check
+of c0d9aa1. The sensitivity read 292.18 uV/LSB at slow as before, and 246.76 and 237.95 at tt and fast
+against 246.91 and 237.81. The test-mode prediction read 0.32% at slow against 0.26%, with the 0.85 V
+test-mode frequency at 9.584 MHz against 9.600 when it followed a force step, and the bank spacing 0.093
+and 0.087 unit at slow and fast against 0.100 and 0.101. At slow the 0.80 and 0.85 V levels first settle in
+their fourth window (851 and 1171 ns), which leaves exactly the four counted windows. A schedule with one
+window less in each level (1530 ns at ss and 1372 ns at tt and ff) read only three settled samples at slow
+and was not kept.
 
 The clean-clone check of 92180d2 passed, with every configuration passing or open only on its pending rows.
 `make check` took 100 min 33 s and `.ci/run` 6072 s, with 44,959 CPU-seconds of user time against 52,506 in
 the check of c0d9aa1. The three transfer runs took 3159 to 3756 s, and the main configuration's runs ended
 at 5125 s, after which its planted faults took 906 s. Only the transfer rows moved: the sensitivity read
 246.61, 292.18 and 237.81 uV/LSB at tt, slow and fast, the test-mode prediction 0.32% at worst and the
-model agreement 0.31% at slow against 0.16% before.
-That is still over the 60 minutes on 8 cores, so ci_time stays in `signoff/pending`. The converter decks
-still take about two thirds of the CPU time, and each spends about 290 ns before its first counted sample.
+model agreement 0.31% at slow against 0.16% before. That is still over the 60 minutes on 8 cores, so
+ci_time stays in `signoff/pending`. The converter decks still take about two thirds of the CPU time, and
+each spends about 290 ns before its first counted sample.
